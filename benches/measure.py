@@ -1,0 +1,303 @@
+#!/usr/bin/env python3
+# Bench measurements
+
+"""Loop margins by Tian's method, settling and wake-up figures from ngspice wrdata files."""
+
+import argparse
+import cmath
+import math
+import os
+import sys
+
+
+class MeasureError(Exception):
+    pass
+
+
+# Tables
+
+def read_table(path):
+    """Rows of floats from a wrdata file; fails on a missing, empty or garbled file."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    rows = []
+    width = None
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            if not line.strip():
+                continue
+            try:
+                row = [float(word) for word in line.split()]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not a row of numbers") from None
+            if width is None:
+                width = len(row)
+            if len(row) != width or any(math.isnan(value) for value in row):
+                raise MeasureError(f"{path}:{number}: garbled row")
+            rows.append(row)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: fewer than two rows")
+    return rows
+
+
+def columns(rows, count):
+    """Split wrdata rows of (x, y) pairs into x and count y columns."""
+    if len(rows[0]) != 2 * count:
+        raise MeasureError(f"expected {count} vectors, found {len(rows[0]) / 2:g}")
+    x = [row[0] for row in rows]
+    ys = [[row[2 * k + 1] for row in rows] for k in range(count)]
+    for row in rows:
+        if any(row[2 * k] != row[0] for k in range(count)):
+            raise MeasureError("vectors on different axes")
+    return x, ys
+
+
+# Loop gain
+
+def tian_loop_gain(voltage_rows, current_rows):
+    """Return ratio T(f) from Tian's two injections at one break.
+
+    voltage_rows: f, v(driver), f, v(load) with the series source on (complex pairs).
+    current_rows: f, i(series source) with the shunt current source on.
+    The series source runs from the driver node to the load node, the current is
+    injected into the load node.
+    """
+    if len(voltage_rows) != len(current_rows):
+        raise MeasureError("the two injections have different frequency grids")
+    points = []
+    for vrow, irow in zip(voltage_rows, current_rows):
+        if len(vrow) != 6 or len(irow) != 3:
+            raise MeasureError("loop tables need f re im columns")
+        frequency = vrow[0]
+        if abs(irow[0] - frequency) > 1e-6 * frequency:
+            raise MeasureError("the two injections have different frequency grids")
+        driver = complex(vrow[1], vrow[2])
+        load = complex(vrow[4], vrow[5])
+        current = complex(irow[1], irow[2])
+        if load == 0 or current == 1:
+            raise MeasureError(f"degenerate injection at {frequency:g} Hz")
+        voltage_ratio = -driver / load
+        current_ratio = current / (1 - current)
+        points.append((frequency, (voltage_ratio * current_ratio - 1) / (voltage_ratio + current_ratio + 2)))
+    return points
+
+
+def unwrapped_phase(points):
+    """Phase in degrees, continuous from the first point."""
+    phases = []
+    previous = None
+    for _, gain in points:
+        phase = math.degrees(cmath.phase(gain))
+        if previous is not None:
+            while phase - previous > 180:
+                phase -= 360
+            while phase - previous < -180:
+                phase += 360
+        phases.append(phase)
+        previous = phase
+    return phases
+
+
+def _cross(f1, y1, f2, y2, level):
+    # interpolate in log frequency
+    share = (level - y1) / (y2 - y1)
+    return math.exp(math.log(f1) + share * (math.log(f2) - math.log(f1)))
+
+
+def margins(points):
+    """Crossover, phase margin and gain margin of a return ratio.
+
+    The worst phase margin over every unity-gain crossing is taken. The gain margin
+    is read where the phase first reaches -180 degrees above crossover; where it
+    never does within the sweep, the margin at the last point is a lower bound.
+    """
+    if len(points) < 2:
+        raise MeasureError("too few points")
+    phases = unwrapped_phase(points)
+    magnitudes = [20 * math.log10(abs(gain)) for _, gain in points]
+    frequencies = [frequency for frequency, _ in points]
+    if magnitudes[0] <= 0:
+        raise MeasureError("loop gain below unity at the first frequency")
+
+    crossings = []
+    for k in range(1, len(points)):
+        if magnitudes[k - 1] >= 0 > magnitudes[k]:
+            frequency = _cross(frequencies[k - 1], magnitudes[k - 1], frequencies[k], magnitudes[k], 0.0)
+            share = (0.0 - magnitudes[k - 1]) / (magnitudes[k] - magnitudes[k - 1])
+            phase = phases[k - 1] + share * (phases[k] - phases[k - 1])
+            crossings.append((frequency, 180 + phase))
+    if not crossings:
+        raise MeasureError("no unity-gain crossing in the sweep")
+    crossover, phase_margin = min(crossings, key=lambda crossing: crossing[1])
+    last_crossover = crossings[-1][0]
+
+    gain_margin = None
+    bounded = False
+    for k in range(1, len(points)):
+        if frequencies[k] <= last_crossover:
+            continue
+        if phases[k - 1] > -180 >= phases[k]:
+            share = (-180 - phases[k - 1]) / (phases[k] - phases[k - 1])
+            gain_margin = -(magnitudes[k - 1] + share * (magnitudes[k] - magnitudes[k - 1]))
+            break
+    if gain_margin is None:
+        gain_margin = -magnitudes[-1]
+        bounded = True
+    return {"crossover_hz": crossover, "phase_margin_deg": phase_margin,
+            "gain_margin_db": gain_margin, "gain_margin_bound": bounded}
+
+
+# Time series
+
+def average(times, values, start, stop):
+    """Time average over [start, stop] by the trapezoid rule."""
+    if not times[0] <= start < stop <= times[-1]:
+        raise MeasureError(f"window {start:g} to {stop:g} s outside the run")
+    total = 0.0
+    for k in range(1, len(times)):
+        left, right = max(times[k - 1], start), min(times[k], stop)
+        if right <= left:
+            continue
+        span = times[k] - times[k - 1]
+        at_left = values[k - 1] + (values[k] - values[k - 1]) * (left - times[k - 1]) / span
+        at_right = values[k - 1] + (values[k] - values[k - 1]) * (right - times[k - 1]) / span
+        total += 0.5 * (at_left + at_right) * (right - left)
+    return total / (stop - start)
+
+
+def last_exit(times, values, start, stop, final, band):
+    """Last time in [start, stop] that the value lies outside final +- band*|final|.
+
+    Returns start when the value never leaves the band.
+    """
+    if band <= 0 or final == 0:
+        raise MeasureError("band needs a non-zero final value and a positive width")
+    half_width = band * abs(final)
+    last = None
+    for k, time in enumerate(times):
+        if start <= time <= stop and abs(values[k] - final) > half_width:
+            last = k
+    if last is None:
+        return start
+    if last + 1 == len(times) or times[last + 1] > stop:
+        return times[last]
+
+    # interpolate to the band edge
+    edge = final + math.copysign(half_width, values[last] - final)
+    share = (edge - values[last]) / (values[last + 1] - values[last])
+    return times[last] + share * (times[last + 1] - times[last])
+
+
+def first_rise(times, values, start, threshold):
+    """First time after start that the value rises through threshold."""
+    for k in range(1, len(times)):
+        if times[k] < start:
+            continue
+        if values[k - 1] < threshold <= values[k]:
+            share = (threshold - values[k - 1]) / (values[k] - values[k - 1])
+            return times[k - 1] + share * (times[k] - times[k - 1])
+    raise MeasureError(f"no rise through {threshold:g} after {start:g} s")
+
+
+# Commands
+
+def locate(path):
+    """A relative path is taken in the run folder that the sign-off tool names."""
+    folder = os.environ.get("SIGNOFF_DIR")
+    if folder and not os.path.isabs(path):
+        return os.path.join(folder, path)
+    return path
+
+
+def loop_command(arguments):
+    worst_phase = None
+    worst_gain = None
+    for case in arguments.cases:
+        voltage_rows = read_table(locate(os.path.join(arguments.folder, f"loop_{case}_v.txt")))
+        current_rows = read_table(locate(os.path.join(arguments.folder, f"loop_{case}_i.txt")))
+        result = margins(tian_loop_gain(voltage_rows, current_rows))
+        bound = " (lower bound)" if result["gain_margin_bound"] else ""
+        print(f"loop {case}: crossover {result['crossover_hz'] / 1e6:.3f} MHz, "
+              f"phase margin {result['phase_margin_deg']:.1f} deg, "
+              f"gain margin {result['gain_margin_db']:.1f} dB{bound}", file=sys.stderr)
+        if worst_phase is None or result["phase_margin_deg"] < worst_phase:
+            worst_phase = result["phase_margin_deg"]
+        if worst_gain is None or result["gain_margin_db"] < worst_gain:
+            worst_gain = result["gain_margin_db"]
+    print(f"phase_margin_deg = {worst_phase:.3f}")
+    print(f"gain_margin_db = {worst_gain:.3f}")
+
+
+def settle_command(arguments):
+    rows = read_table(locate(arguments.file))
+    times, (values,) = columns(rows, 1)
+    worst = None
+    for step, stop in arguments.steps:
+        final = average(times, values, stop - arguments.final_share * (stop - step), stop)
+        settled = last_exit(times, values, step, stop, final, arguments.band) - step
+        print(f"step at {step * 1e6:.2f} us: final {final:.4g}, settled in {settled * 1e6:.3f} us",
+              file=sys.stderr)
+        worst = settled if worst is None else max(worst, settled)
+    print(f"settle_us = {worst * 1e6:.4f}")
+
+
+def wake_command(arguments):
+    rows = read_table(locate(arguments.file))
+    times, (output, error, ready) = columns(rows, 3)
+    release, stop = arguments.release, arguments.level_end
+    window_start, window_stop = arguments.windows[0]
+    final = average(times, output, window_start, window_stop)
+    exit_time = last_exit(times, output, release, stop, final, arguments.band)
+    ready_time = first_rise(times, ready, release, arguments.ready_threshold)
+    wake = max(exit_time, ready_time) - release
+    errors = [average(times, error, start, stop) for start, stop in arguments.windows]
+    for (start, stop), value in zip(arguments.windows, errors):
+        print(f"input error {start * 1e6:.1f} to {stop * 1e6:.1f} us: {value * 1e3:.4f} mV", file=sys.stderr)
+    print(f"ready at {(ready_time - release) * 1e6:.3f} us, output settled at "
+          f"{(exit_time - release) * 1e6:.3f} us after release", file=sys.stderr)
+    print(f"wake_time_us = {wake * 1e6:.4f}")
+    print(f"ready_margin_us = {(ready_time - exit_time) * 1e6:.4f}")
+    print(f"cal_error_mv = {max(abs(value) for value in errors) * 1e3:.5f}")
+
+
+def window(text):
+    start, stop = (float(word) for word in text.split(","))
+    return start, stop
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    loop = commands.add_parser("loop", help="phase and gain margin, worst of the cases")
+    loop.add_argument("--folder", default="")
+    loop.add_argument("cases", nargs="+")
+    loop.set_defaults(run=loop_command)
+
+    settle = commands.add_parser("settle", help="settling time after each step, worst")
+    settle.add_argument("file")
+    settle.add_argument("steps", nargs="+", type=window, help="step time and end of its level, as t0,t1")
+    settle.add_argument("--band", type=float, default=0.01)
+    settle.add_argument("--final-share", type=float, default=0.1)
+    settle.set_defaults(run=settle_command)
+
+    wake = commands.add_parser("wake", help="wake time, ready margin and input-node error")
+    wake.add_argument("file")
+    wake.add_argument("--release", type=float, required=True)
+    wake.add_argument("--level-end", type=float, required=True)
+    wake.add_argument("--windows", type=window, nargs="+", required=True)
+    wake.add_argument("--band", type=float, default=0.01)
+    wake.add_argument("--ready-threshold", type=float, default=0.8)
+    wake.set_defaults(run=wake_command)
+
+    arguments = parser.parse_args(argv)
+    try:
+        arguments.run(arguments)
+    except MeasureError as error:
+        print(f"measure: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

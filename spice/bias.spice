@@ -1,0 +1,107 @@
+* Constant-gm bias
+
+.subckt bias vdd vss pd ib_amp ib_dac ib_cas
+* power-down inverters
+XMipn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMipp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMiin pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiip pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* PMOS mirror
+* moderate inversion at 1 uA, 20/1: VSG 1.1 V at ss cold leaves the NMOS side 0.5 V
+XMp1 p1d vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMp3 vng vpc p1d vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMp2 p2d vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMp4 vpg vpc p2d vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+
+* NMOS unit
+* weak inversion at 1 uA, 10/1, so the core current is n*Ut*ln(8)/R
+XMn3 vng vnc n1d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn1 n1d vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* eight units for ln(8)
+* cascode scaled alike, so the degenerated side keeps the same drain margin
+XMn4_1 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_2 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_3 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_4 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_5 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_6 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_7 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn4_8 vpg vnc n2d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_1 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_2 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_3 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_4 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_5 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_6 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_7 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn2_8 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* core resistor
+* about 70 kOhm sets 1.0 uA at tt
+XRc1 nr nr1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRc2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRc3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRc4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+
+* NMOS cascode gate
+* VGS plus 2.5 times the core drop puts the bottom drains near 5.5 Ut
+XMp5 p5d vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XMp6 vnc vpc p5d vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRn1 vnc rn1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn6 rn5 rn6 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn7 rn6 rn7 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn8 rn7 rn8 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn9 rn8 rn9 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRn10 rn9 xn vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XMn5 xn xn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* PMOS cascode gate
+XMp7 xp xp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XRp1 xp rp1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp5 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp6 rp5 rp6 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp7 rp6 rp7 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp8 rp7 rp8 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp9 rp8 rp9 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRp10 rp9 vpc vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XMn8 vpc vnc n7d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMn7 n7d vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* output sinks
+XMo1c ib_amp vnc o1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo1 o1 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo2c ib_dac vnc o2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo2 o2 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo3c ib_cas vnc o3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo3 o3 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+
+* start-up sense
+* Compare a 0.35 to 1 uA long-channel load with twice the core current through a
+* cascoded mirror, so start-up stays on until both vng and vnc carry current.
+* Sensing vng alone left a state at ff hot and ss cold with the PMOS cascodes off.
+XMse se1 pdi vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsp sx vss se1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMsc1 sx vnc sxn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsc2 sx vnc sxn vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsn1 sxn vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsn2 sxn vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMsc sx pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* start-up pull-downs
+XMs1 vpg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMs2 vpc sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* power-down clamps
+XMc1 vpg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc2 vpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 vng pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc4 vnc pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+.ends

@@ -1,0 +1,244 @@
+# Tests of the bench measurements
+
+import cmath
+import math
+import os
+import sys
+
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "benches"))
+import measure  # noqa: E402
+
+
+# Synthetic loop
+
+def injections(forward, driver_resistance, load_impedance, frequencies):
+    """Tian's two injections on a driver (gain K, output resistance Ro) into a load Zb."""
+    voltage_rows, current_rows = [], []
+    for frequency in frequencies:
+        s = 2j * math.pi * frequency
+        gain, load = forward(s), load_impedance(s)
+        # series source of 1 from driver to load
+        load_voltage = 1 / (1 + gain + driver_resistance / load)
+        driver_voltage = load_voltage - 1
+        # shunt current of 1 into the load node
+        node = 1 / ((1 + gain) / driver_resistance + 1 / load)
+        driver_current = -(1 + gain) * node / driver_resistance
+        source_current = -driver_current
+        voltage_rows.append([frequency, driver_voltage.real, driver_voltage.imag,
+                             frequency, load_voltage.real, load_voltage.imag])
+        current_rows.append([frequency, source_current.real, source_current.imag])
+    return voltage_rows, current_rows
+
+
+def grid(start, stop, per_decade=50):
+    count = int(per_decade * math.log10(stop / start))
+    return [start * 10 ** (k / per_decade) for k in range(count + 1)]
+
+
+UNITY = 2 * math.pi * 1e6
+POLE = 4 * UNITY
+
+
+def integrator_two_poles(s):
+    # K = 2 * wu/s / (1 + s/p)^2, halved by Ro = Rb below
+    return 2 * UNITY / s / (1 + s / POLE) ** 2
+
+
+def solve_crossover():
+    low, high = 0.1, 10.0
+    for _ in range(100):
+        middle = 0.5 * (low + high)
+        if 1 / middle / (1 + (middle * UNITY / POLE) ** 2) > 1:
+            low = middle
+        else:
+            high = middle
+    return low
+
+
+def test_tian_recovers_known_return_ratio():
+    frequencies = grid(1e3, 1e9)
+    voltage_rows, current_rows = injections(integrator_two_poles, 1e3, lambda s: 1e3, frequencies)
+    points = measure.tian_loop_gain(voltage_rows, current_rows)
+    for frequency, gain in points[::50]:
+        s = 2j * math.pi * frequency
+        expected = integrator_two_poles(s) / 2
+        assert abs(gain - expected) < 1e-6 * abs(expected)
+
+
+def test_margins_known_answer():
+    frequencies = grid(1e3, 1e9)
+    voltage_rows, current_rows = injections(integrator_two_poles, 1e3, lambda s: 1e3, frequencies)
+    result = measure.margins(measure.tian_loop_gain(voltage_rows, current_rows))
+    x = solve_crossover()
+    expected_phase = 90 - 2 * math.degrees(math.atan(x * UNITY / POLE))
+    expected_gain = -20 * math.log10(UNITY / POLE / 2)
+    assert result["crossover_hz"] == pytest.approx(x * 1e6, rel=0.01)
+    assert result["phase_margin_deg"] == pytest.approx(expected_phase, abs=0.3)
+    assert result["gain_margin_db"] == pytest.approx(expected_gain, abs=0.2)
+    assert not result["gain_margin_bound"]
+
+
+def test_margins_with_capacitive_load_and_driver_resistance():
+    # the load pole moves into the loop: the margin must drop, not stay at 90
+    frequencies = grid(1e3, 1e9)
+
+    def load(s):
+        return 1e3 / (1 + s * 1e3 * 50e-12)
+
+    def forward(s):
+        return 2 * UNITY / s
+
+    voltage_rows, current_rows = injections(forward, 1e3, load, frequencies)
+    points = measure.tian_loop_gain(voltage_rows, current_rows)
+    for frequency, gain in points[::40]:
+        s = 2j * math.pi * frequency
+        expected = forward(s) * load(s) / (1e3 + load(s))
+        assert abs(gain - expected) < 1e-6 * abs(expected)
+    result = measure.margins(points)
+    assert 30 < result["phase_margin_deg"] < 89
+
+
+def test_gain_margin_bound_when_phase_stays_above():
+    frequencies = grid(1e3, 1e9)
+    voltage_rows, current_rows = injections(lambda s: 2 * UNITY / s / (1 + s / POLE), 1e3,
+                                            lambda s: 1e3, frequencies)
+    result = measure.margins(measure.tian_loop_gain(voltage_rows, current_rows))
+    assert result["gain_margin_bound"]
+    assert result["gain_margin_db"] > 40
+
+
+def write_rows(path, rows):
+    with open(path, "w") as handle:
+        for row in rows:
+            handle.write(" ".join(f"{value:.12e}" for value in row) + "\n")
+
+
+def write_loop(folder, case, pole):
+    frequencies = grid(1e3, 1e9)
+    voltage_rows, current_rows = injections(lambda s: 2 * UNITY / s / (1 + s / pole) ** 2, 1e3,
+                                            lambda s: 1e3, frequencies)
+    write_rows(os.path.join(folder, f"loop_{case}_v.txt"), voltage_rows)
+    write_rows(os.path.join(folder, f"loop_{case}_i.txt"), current_rows)
+
+
+@pytest.mark.parametrize("order", [["good", "poor"], ["poor", "good"]])
+def test_loop_command_takes_worst_in_either_order(tmp_path, capsys, order):
+    write_loop(tmp_path, "good", 8 * UNITY)
+    write_loop(tmp_path, "poor", 2 * UNITY)
+    assert measure.main(["loop", "--folder", str(tmp_path)] + order) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    poor = measure.margins(measure.tian_loop_gain(
+        measure.read_table(os.path.join(tmp_path, "loop_poor_v.txt")),
+        measure.read_table(os.path.join(tmp_path, "loop_poor_i.txt"))))
+    assert float(printed["phase_margin_deg"]) == pytest.approx(poor["phase_margin_deg"], abs=1e-3)
+    assert float(printed["gain_margin_db"]) == pytest.approx(poor["gain_margin_db"], abs=1e-3)
+
+
+def test_loop_command_fails_on_missing_file(tmp_path):
+    write_loop(tmp_path, "good", 8 * UNITY)
+    assert measure.main(["loop", "--folder", str(tmp_path), "good", "absent"]) == 1
+
+
+def test_loop_command_fails_on_garbled_file(tmp_path):
+    write_loop(tmp_path, "good", 8 * UNITY)
+    with open(os.path.join(tmp_path, "loop_good_i.txt"), "a") as handle:
+        handle.write("1e9 nan 0\n")
+    assert measure.main(["loop", "--folder", str(tmp_path), "good"]) == 1
+    with open(os.path.join(tmp_path, "loop_good_i.txt"), "w") as handle:
+        handle.write("frequency re im\n1 2 3\n")
+    assert measure.main(["loop", "--folder", str(tmp_path), "good"]) == 1
+
+
+def test_no_crossover_fails():
+    frequencies = grid(1e3, 1e6)
+    voltage_rows, current_rows = injections(lambda s: 2 * UNITY / s, 1e3, lambda s: 1e3, frequencies)
+    with pytest.raises(measure.MeasureError):
+        measure.margins(measure.tian_loop_gain(voltage_rows, current_rows))
+
+
+# Synthetic steps
+
+def step_rows(steps, tau, stop, points=4000):
+    """Each step settles exponentially from the level before it."""
+    rows = []
+    for k in range(points + 1):
+        time = stop * k / points
+        level = steps[0][1]
+        for start, target in steps[1:]:
+            if time >= start:
+                level = target + (level - target) * math.exp(-(time - start) / tau)
+        rows.append([time, level])
+    return rows
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 10.0), (10.0, 1.0)])
+def test_settle_exponential(tmp_path, capsys, low, high):
+    tau = 1e-6
+    rows = step_rows([(0, low), (2e-6, high)], tau, 40e-6)
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, rows)
+    assert measure.main(["settle", path, "2e-6,40e-6", "--band", "0.01", "--final-share", "0.2"]) == 0
+    printed = capsys.readouterr().out
+    settled = float(printed.split("settle_us = ")[1])
+    # 1% of the final value, starting from a step of |high - low|
+    expected = tau * math.log(abs(high - low) / (0.01 * high)) * 1e6
+    assert settled == pytest.approx(expected, rel=0.02)
+
+
+def test_settle_takes_worst_step(tmp_path, capsys):
+    rows = step_rows([(0, 1.0), (2e-6, 10.0), (20e-6, 1.0)], 1e-6, 40e-6)
+    path = os.path.join(tmp_path, "steps.txt")
+    write_rows(path, rows)
+    assert measure.main(["settle", path, "20e-6,40e-6", "2e-6,20e-6"]) == 0
+    settled = float(capsys.readouterr().out.split("settle_us = ")[1])
+    # the falling step to 1 needs 9 / 0.01 = 900 times, the rising one 9 / 0.1 = 90
+    assert settled == pytest.approx(math.log(900), rel=0.02)
+
+
+def test_settle_fails_on_missing_file(tmp_path):
+    assert measure.main(["settle", os.path.join(tmp_path, "none.txt"), "1e-6,2e-6"]) == 1
+
+
+# Synthetic wake-up
+
+def wake_rows(ready_at, tau, errors):
+    rows = []
+    for k in range(8001):
+        time = 40e-6 * k / 8000
+        output = 10e-6 if time < 1e-6 else 10e-6 * (1 - 0.5 * math.exp(-(time - 1e-6) / tau))
+        error = errors[0] if time < 25e-6 else errors[1] if time < 33e-6 else errors[2]
+        ready = 1.8 if time >= ready_at else 0.0
+        rows.append([time, output, time, error, time, ready])
+    return rows
+
+
+@pytest.mark.parametrize("errors, worst", [((0.1e-3, -0.4e-3, 0.2e-3), 0.4),
+                                            ((-0.2e-3, 0.1e-3, 0.45e-3), 0.45)])
+@pytest.mark.parametrize("ready_at", [6e-6, 13e-6])
+def test_wake_figures(tmp_path, capsys, errors, worst, ready_at):
+    tau = 1e-6
+    path = os.path.join(tmp_path, "wake.txt")
+    write_rows(path, wake_rows(ready_at, tau, errors))
+    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
+                         "--windows", "22e-6,24e-6", "30e-6,32e-6", "38e-6,40e-6"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    settled = tau * math.log(0.5 / 0.01)
+    assert float(printed["cal_error_mv"]) == pytest.approx(worst, rel=1e-3)
+    assert float(printed["wake_time_us"]) == pytest.approx(max(settled, ready_at - 1e-6) * 1e6, rel=0.01)
+    assert float(printed["ready_margin_us"]) == pytest.approx((ready_at - 1e-6 - settled) * 1e6, abs=0.02)
+
+
+def test_wake_fails_without_ready(tmp_path):
+    path = os.path.join(tmp_path, "wake.txt")
+    write_rows(path, wake_rows(50e-6, 1e-6, (0, 0, 0)))
+    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
+                         "--windows", "22e-6,24e-6"]) == 1
+
+
+def test_wake_fails_on_wrong_vector_count(tmp_path):
+    path = os.path.join(tmp_path, "wake.txt")
+    write_rows(path, [row[:4] for row in wake_rows(6e-6, 1e-6, (0, 0, 0))])
+    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
+                         "--windows", "22e-6,24e-6"]) == 1
