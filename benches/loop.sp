@@ -62,16 +62,18 @@ set num_threads=1
 
 * each gain at 1 uA and at full scale
 foreach g 1 2 4 8
-  foreach level low full
-    if $level eq low
+  foreach level 1 2
+    if $level = 1
       let input = 1e-6
+      set name = low
     else
       let input = 80e-6 / $g
+      set name = full
     end
     alterparam gsel = $g
     alterparam ipd = $&input
     reset
-    set case = "g{$g}_{$level}"
+    set case = "g{$g}_{$name}"
 
     * voltage injection
     alter Vprobe acmag = 1
