@@ -201,9 +201,9 @@ XMu10_1 c10 line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.5
 XMsc10p c10 t0b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMsc10n c10 t0x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* rounding cell of one unit: it feeds outp alone, so it shifts the difference by half a code step
+* rounding cell of one unit: it feeds outn alone, so it lowers the difference by half a code step
 XMur cr line vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=18 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMsrp cr roundb sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMsrp cr roundb sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dump to vss when off, long so it leaks little at 125 C
 XMsrd cr roundx vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

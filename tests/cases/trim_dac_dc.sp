@@ -58,7 +58,7 @@ while k < 10
   let k = k + 1
 end
 
-* derive figures
+* derive figures; rounding_lsb is signed, negative when the rounding cell lowers the difference
 let diff0 = ip0 - in0
 let unit = (diff0[9] - diff0[0]) / 126
 let unit_na = unit * 1e9
