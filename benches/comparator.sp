@@ -78,35 +78,39 @@ set num_threads=1
 
 * closed-loop null: the test current that puts in on ref
 op
-let error_zero = v(in) - v(ref)
+let error = v(in) - v(ref)
+set error_zero = "$&error"
 alter Itest dc = 5n
 op
-let error_step = v(in) - v(ref)
-let volts_per_amp = (error_step - error_zero) / 5n
-let null_current = -error_zero / volts_per_amp
-echo "null current" $&null_current "A, trim gain" $&volts_per_amp "V/A"
+let gain = (v(in) - v(ref) - $error_zero) / 5n
+let null = -$error_zero / gain
+set volts_per_amp = "$&gain"
+set null_current = "$&null"
+echo "null current $null_current A, trim gain $volts_per_amp V/A"
 
 * calibration from 0.1 us, the comparator reset each microsecond
-let low = null_current - 20n
-let high = null_current + 20n
-let pass = 0
+let start_low = null - 20n
+let start_high = null + 20n
+set low = "$&start_low"
+set high = "$&start_high"
 
 * bisect on the decision of the third bit
-while pass < 11
-  let trial = (low + high) / 2
-  alter Itest dc = $&trial
+repeat 11
+  let trial = ($low + $high) / 2
+  set trial_value = "$&trial"
+  alter Itest dc = $trial_value
   tran 2n 3.1u
   meas tran decision find v(cmp) at=3.09u
-  if decision > supply / 2
-    let low = trial
+  meas tran supply_level find v(vdd) at=3.09u
+  if decision > supply_level / 2
+    set low = "$trial_value"
   else
-    let high = trial
+    set high = "$trial_value"
   end
-  let pass = pass + 1
 end
-let flip_current = (low + high) / 2
-let flip_error_mv = 1e3 * abs((flip_current - null_current) * volts_per_amp)
-echo "flip current" $&flip_current "A"
+let flip = ($low + $high) / 2
+let flip_error_mv = 1e3 * abs((flip - $null_current) * $volts_per_amp)
+echo "flip current $&flip A"
 echo "flip_error_mv = $&flip_error_mv"
 .endc
 .end

@@ -78,33 +78,36 @@ set num_threads=1
 
 * trim gain in run: volts at the input for amperes into node 1
 op
-let error_zero = v(in) - v(ref)
+let error = v(in) - v(ref)
+set error_zero = "$&error"
 alter Itest dc = 5n
 op
-let error_step = v(in) - v(ref)
-let volts_per_amp = abs((error_step - error_zero) / 5n)
+let gain = abs((v(in) - v(ref) - $error_zero) / 5n)
+set volts_per_amp = "$&gain"
+echo "trim gain $volts_per_amp V/A"
 
 * balance node 1 on the park level in calibration
 alter Vcals dc = $&supply
-let low = -50n
-let high = 50n
-let pass = 0
-while pass < 30
-  let trial = (low + high) / 2
-  alter Itest dc = $&trial
+set low = -50n
+set high = 50n
+repeat 30
+  let trial = ($low + $high) / 2
+  set trial_value = "$&trial"
+  alter Itest dc = $trial_value
   op
   if v(trimp) < v(xamp.vpark)
-    let low = trial
+    set low = "$trial_value"
   else
-    let high = trial
+    set high = "$trial_value"
   end
-  let pass = pass + 1
 end
+echo "node 1 balanced at $trial_value A"
 
 * input-referred current noise up to 1/(2 * 750 ns)
 noise v(trimp) Itest dec 20 100 666.7k
-setplot noise2
-let comparator_noise_uv = 1e6 * inoise_total * volts_per_amp
+
+* the integrated plot is the current one
+let comparator_noise_uv = 1e6 * inoise_total * $volts_per_amp
 echo "The noise figure is an estimate from .noise; transient runs are noiseless."
 echo "comparator_noise_uv = $&comparator_noise_uv"
 .endc
