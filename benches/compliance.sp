@@ -16,8 +16,8 @@ Ipd vpdc in {ipd}
 Rshunt in vpdc 1meg
 Cpd in vpdc 5p
 
-* output held by a source in place of the load
-Vout out 0 1
+* output held by a source in place of the load, ramped slowly from 1.0 V to 0.5 V
+Vout out 0 pwl(0 1 8u 1 18u 0.5 20u 0.5)
 
 * controls through 1 kOhm: run, code and segments from the parameters
 Vpds pds 0 0
@@ -55,20 +55,25 @@ Xcore vdd 0 in ref out pd cal crst rounding t5 t4 t3 t2 t1 t0 s3 s2 s1 s0 cmp ga
 set num_threads=1
 set worst = 0
 
-* 80 uA out at each gain, swept from 1.0 V down to 0.5 V
+* 80 uA out at each gain: settle at 1.0 V, then ramp down to 0.5 V
 foreach g 1 2 4 8
   let input = 80e-6 / $g - 0.3e-6
   alterparam gsel = $g
   alterparam ipd = $&input
   reset
-  dc Vout 0.5 1.0 0.01
-  let output = -i(vout)
-  let reference = output[length(output) - 1]
-  let droop = 100 * vecmax(abs(output - reference)) / reference
+  tran 20n 20u
+  meas tran reference avg i(vout) from=7u to=8u
+  meas tran highest max i(vout) from=8u to=20u
+  meas tran lowest min i(vout) from=8u to=20u
+  let droop = 100 * abs(highest - reference) / abs(reference)
+  let rise = 100 * abs(lowest - reference) / abs(reference)
+  if rise > droop
+    let droop = rise
+  end
   if droop > $worst
     set worst = "$&droop"
   end
-  echo "gain $g: output at 1.0 V $&reference A, droop $&droop %"
+  echo "gain $g: output at 1.0 V $&reference A, change $&droop %"
 end
 
 let droop_pct = $worst

@@ -9,7 +9,7 @@ cell=$root/spice/trim_dac.spice
 deck=$root/tests/cases/trim_dac_dc.sp
 wake_deck=$root/tests/cases/trim_dac_wake.sp
 run_dir=$root/build/tests/trim_dac
-misses=$root/tests/misses.txt
+misses=$root/signoff/pending
 failures=0
 listed=0
 
@@ -53,7 +53,7 @@ check() {
   fi
   if awk -v v="$value" -v lo="$low" -v hi="$high" 'BEGIN { exit !(v >= lo && v <= hi) }'; then
     echo "trim_dac: $name = $value ($low to $high) ... ok"
-  elif grep -qx "trim_dac $corner $name" "$misses"; then
+  elif grep -q "^test:trim_dac:$corner:$name " "$misses"; then
     echo "trim_dac: $name = $value ($low to $high) ... listed miss"
     listed=$((listed + 1))
   else
