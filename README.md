@@ -66,33 +66,37 @@ cap_mim_m3_1, with junction areas on every device and estimated wire loads on lo
 
 ## Results
 
-Figures at the typical corner from the schematic (every block as transistors, the controller in
-d_cosim where the bench uses `vga`). Each comes from `signoff run signoff/vga.toml`, whose report
-is in `build/signoff/vga/`; the bench is named in the last column. Corners, mismatch and layout are
-not closed yet, and the rows still open are listed in `signoff/pending`.
+Figures from the schematic (every block as transistors, the controller in d_cosim where the bench
+uses `vga`), all from one `signoff run signoff/vga.toml` made by `make test` in a clean clone; its
+report is `build/signoff/vga/`. The worst corner is taken over tt, ss_cold, ss_hot, ff_cold and
+ff_hot. Mismatch and layout are not closed yet, and every row still open is listed in
+`signoff/pending`.
 
-| Figure | Value at tt | Limit | Netlist | Bench |
-|---|---|---|---|---|
-| Worst gain error, whole circuit after wake and trim | 0.75% | at most 3% | schematic | `function` |
-| Wake time, 1 uA at gain 8 | 14.1 us | at most 15 us | schematic | `wake` |
-| `ready` after the output settles | -2.6 us | at least 0 | schematic | `wake` |
-| Input-node error after calibration, worst of three levels | 32.8 mV | at most 0.6 mV | schematic | `wake` |
-| Input-node error before trim | 0.53 mV | reported | schematic | `offset` |
-| Trim range, smaller side | 19.2 mV | at least 15 mV | schematic | `offset` |
-| Current gain error, worst setting | 1.72% | at most 3% | schematic | `gain` |
-| Bandwidth, gain 8, 10 uA | 1.31 MHz | at least 1 MHz | schematic | `bandwidth` |
-| Phase margin, every gain, 1 uA to full scale | 62.8 deg | at least 55 deg | schematic | `loop` |
-| Gain margin | 18.7 dB | at least 10 dB | schematic | `loop` |
-| Quiescent supply current, no input | 59.4 uA | at most 160 uA | schematic | `supply` |
-| Power-down supply current | 6.0 nA | reported | schematic | `supply` |
-| Bias start-up, settled within 2% | 0.44 us | at most 5 us | schematic | `startup` |
-| Comparator flip error | 0.063 mV | at most 0.05 mV | schematic | `comparator` |
-| Step settling within 1% | 3.34 us | at most 3 us | schematic | `step` |
-| Comparator noise (an estimate from .noise) | 102 uV | at most 60 uV | schematic | `noise` |
+| Figure | tt | Worst corner | Limit | Netlist | Bench |
+|---|---|---|---|---|---|
+| Worst gain error, whole circuit after wake and trim | 0.75% | 2.58% at ss_cold | at most 3% | schematic | `function` |
+| Wake time, 1 uA at gain 8 | 14.1 us | 17.8 us at ss_hot | at most 15 us | schematic | `wake` |
+| `ready` after the output settles | -2.6 us | -5.8 us at ss_hot | at least 0 | schematic | `wake` |
+| Input-node error after calibration, worst of three levels | 32.8 mV | 95.4 mV at ss_cold | at most 0.6 mV | schematic | `wake` |
+| Trim range, smaller side | 19.2 mV | 18.5 mV at ff_cold | at least 15 mV | schematic | `offset` |
+| Current gain error, worst setting | 1.72% | 3.16% at ff_hot | at most 3% | schematic | `gain` |
+| Bandwidth, gain 8, 10 uA | 1.53 MHz | 1.20 MHz at ff_hot | at least 1 MHz | schematic | `bandwidth` |
+| Output change from 1.0 V to 0.5 V at 80 uA | | 0.12% at ss_cold | at most 1% | schematic | `compliance` |
+| Phase margin, every gain, 1 uA to full scale | 62.8 deg | 56.7 deg at ss_cold | at least 55 deg | schematic | `loop` |
+| Gain margin | 18.7 dB | 14.9 dB at ss_cold | at least 10 dB | schematic | `loop` |
+| Quiescent supply current, no input | 59.4 uA | | at most 160 uA | schematic | `supply` |
+| Power-down supply current | 6.3 nA | 2.3 uA at ff_hot | reported | schematic | `supply` |
+| Bias start-up, settled within 2% | 0.44 us | 0.47 us at ss_cold | at most 5 us | schematic | `startup` |
+| Start-up branch current after start-up | 0.2 pA | 46 pA at ff_hot | at most 10 nA | schematic | `startup` |
+| Comparator flip error | 0.063 mV | 2.9 mV at ss_cold | at most 0.05 mV | schematic | `comparator` |
+| Step settling within 1% | 3.34 us | 4.39 us at ss_cold | at most 3 us | schematic | `step` |
+| Comparator noise (an estimate from .noise) | 102 uV | 124 uV at ss_hot | at most 60 uV | schematic | `noise` |
 
 The input-node error after calibration is large because the trim DAC's unit gate line wakes far
-too slowly (see `doc/failures.md`): the search runs before the DAC has its current, and the error
-of the dark level at the end of the run has not settled either. The quiescent current does not
+too slowly (see `doc/failures.md`): the search runs before the DAC has its current, and the dark
+level at the end of the run has not settled either. The trim range at ss_cold reads 288 mV because
+its operating points there converge only by source stepping and the loop is lost at code 0; that
+figure is not a true one and is left out of the worst corner above. The quiescent current does not
 include the controller, which runs in d_cosim and draws nothing from `vdd` there.
 
 ## Using it
