@@ -23,24 +23,26 @@ mkdir -p "$run_dir"
 header=$run_dir/models_$corner.spice
 "$root/tests/model_header.sh" "$corner" > "$header" || { echo "trim_dac: no model header ... FAIL"; exit 1; }
 
-# assemble and run the deck
+# Assemble one deck with the models and the cell, run it, and stop on an ngspice failure.
+run_deck() {
+  local name=$1 deck=$2
+  cat "$header" "$cell" "$deck" > "$run_dir/${name}_$corner.sp"
+  if ! ngspice -b "$run_dir/${name}_$corner.sp" > "$run_dir/${name}_$corner.log" 2>&1; then
+    echo "trim_dac: ngspice failed, see $run_dir/${name}_$corner.log ... FAIL"
+    exit 1
+  fi
+}
+
+# code sweep
 echo "trim_dac: running the code sweep at $corner"
-cat "$header" "$cell" "$deck" > "$run_dir/trim_dac_dc_$corner.sp"
+run_deck trim_dac_dc "$deck"
 log=$run_dir/trim_dac_dc_$corner.log
-if ! ngspice -b "$run_dir/trim_dac_dc_$corner.sp" > "$log" 2>&1; then
-  echo "trim_dac: ngspice failed, see $log ... FAIL"
-  exit 1
-fi
 grep '^trim_dac: code' "$log"
 
-# run the wake-up transient
+# wake-up transient
 echo "trim_dac: running the wake-up transient at $corner"
-cat "$header" "$cell" "$wake_deck" > "$run_dir/trim_dac_wake_$corner.sp"
+run_deck trim_dac_wake "$wake_deck"
 wake_log=$run_dir/trim_dac_wake_$corner.log
-if ! ngspice -b "$run_dir/trim_dac_wake_$corner.sp" > "$wake_log" 2>&1; then
-  echo "trim_dac: ngspice failed, see $wake_log ... FAIL"
-  exit 1
-fi
 
 # Check one figure against limits; a missing figure fails.
 check() {
