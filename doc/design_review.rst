@@ -19,7 +19,8 @@ are in ``benches/`` and their rows in ``signoff/vga.toml`` and the specification
      - Phase margin at gain 1, 80 uA, cold: the mirror pole, the Rz-C1 pair at node 1 and the
        gate load of seven off units in triode bring the margin below 55 degrees.
      - high
-     - gm_a1 near 10 uS and Rz near 25 kOhm; units of 54 um2 (gate load near 3.8 pF at gain 1);
+     - gm_a1 near 10 uS and Rz near 25 kOhm; units of 54 um2 (gate load estimated by hand near
+       3.8 pF at gain 1);
        second stage at 40 uA; Cc bottom plate on the gate; trim DAC outputs cascoded.
      - ``loop`` bench at every corner, every gain, 1 uA and full scale; rows ``phase_margin``
        and ``loop_gain_margin`` (at least 10 dB)
