@@ -117,7 +117,8 @@ Changes made while building
 ---------------------------
 
 * Node 1 is reset to the park level (a replica of node 1's closed-loop voltage) rather than to the
-  load's diode node. The second stage's gate sits near 90 mV above the diode node at typical, and
+  load's diode node. The second stage's gate sits near 90 mV above the diode node at typical (an
+  operating point of the amplifier on the schematic, run by hand outside CI), and
   a decision taken at the diode level would differ from the closed-loop null by that step divided
   by the first-stage gain. Covered by the ``comparator`` bench.
 * The rounding cell lowers the trial level by half a step (it steers one unit to the negative
