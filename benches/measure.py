@@ -241,23 +241,72 @@ def settle_command(arguments):
     print(f"settle_us = {worst * 1e6:.4f}")
 
 
+def last_fall(times, values, start, threshold):
+    """Last time after start that the value falls through threshold."""
+    found = None
+    for k in range(1, len(times)):
+        if times[k] < start:
+            continue
+        if values[k - 1] > threshold >= values[k]:
+            share = (values[k - 1] - threshold) / (values[k - 1] - values[k])
+            found = times[k - 1] + share * (times[k] - times[k - 1])
+    if found is None:
+        raise MeasureError(f"no fall through {threshold:g} after {start:g} s")
+    return found
+
+
+def value_at(times, values, time):
+    """Linear interpolation of the value at one time inside the run."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"time {time:g} s outside the run")
+    for k in range(1, len(times)):
+        if times[k] >= time:
+            span = times[k] - times[k - 1]
+            if span == 0:
+                return values[k]
+            return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / span
+    return values[-1]
+
+
+def final_value(path):
+    """The static output from the operating point that the deck wrote."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: no such file")
+    with open(path) as handle:
+        words = handle.read().split()
+    try:
+        numbers = [float(word) for word in words]
+    except ValueError:
+        raise MeasureError(f"{path}: not a number") from None
+    if len(numbers) != 2 or math.isnan(numbers[1]) or numbers[1] == 0:
+        raise MeasureError(f"{path}: expected one non-zero value")
+    return numbers[1]
+
+
 def wake_command(arguments):
     rows = read_table(locate(arguments.file))
-    times, (output, error, ready) = columns(rows, 3)
-    release, stop = arguments.release, arguments.level_end
-    window_start, window_stop = arguments.windows[0]
-    final = average(times, output, window_start, window_stop)
-    exit_time = last_exit(times, output, release, stop, final, arguments.band)
+    times, (output, error, ready, cal) = columns(rows, 4)
+    final = final_value(locate(arguments.final_file))
+    release = arguments.release
+
+    # settling of the output against its static value
+    exit_time = last_exit(times, output, release, times[-1], final, arguments.band)
     ready_time = first_rise(times, ready, release, arguments.ready_threshold)
     wake = max(exit_time, ready_time) - release
-    errors = [average(times, error, start, stop) for start, stop in arguments.windows]
-    for (start, stop), value in zip(arguments.windows, errors):
-        print(f"input error {start * 1e6:.1f} to {stop * 1e6:.1f} us: {value * 1e3:.4f} mV", file=sys.stderr)
-    print(f"ready at {(ready_time - release) * 1e6:.3f} us, output settled at "
-          f"{(exit_time - release) * 1e6:.3f} us after release", file=sys.stderr)
+
+    # input-node error when the loop closes, and over the last window
+    close_time = last_fall(times, cal, release, arguments.cal_threshold)
+    close_error = value_at(times, error, close_time)
+    tail_error = average(times, error, times[-1] - arguments.tail, times[-1])
+
+    print(f"static output {final * 1e6:.4f} uA; ready at {(ready_time - release) * 1e6:.3f} us, "
+          f"output settled at {(exit_time - release) * 1e6:.3f} us after release", file=sys.stderr)
+    print(f"cal falls at {(close_time - release) * 1e6:.3f} us with {close_error * 1e3:.4f} mV at the input; "
+          f"last {arguments.tail * 1e6:g} us average {tail_error * 1e3:.4f} mV", file=sys.stderr)
     print(f"wake_time_us = {wake * 1e6:.4f}")
     print(f"ready_margin_us = {(ready_time - exit_time) * 1e6:.4f}")
-    print(f"cal_error_mv = {max(abs(value) for value in errors) * 1e3:.5f}")
+    print(f"close_error_mv = {abs(close_error) * 1e3:.5f}")
+    print(f"tran_error_mv = {abs(tail_error) * 1e3:.5f}")
 
 
 def window(text):
@@ -281,13 +330,14 @@ def main(argv=None):
     settle.add_argument("--final-share", type=float, default=0.1)
     settle.set_defaults(run=settle_command)
 
-    wake = commands.add_parser("wake", help="wake time, ready margin and input-node error")
+    wake = commands.add_parser("wake", help="wake time, ready margin and input-node errors")
     wake.add_argument("file")
+    wake.add_argument("--final-file", required=True)
     wake.add_argument("--release", type=float, required=True)
-    wake.add_argument("--level-end", type=float, required=True)
-    wake.add_argument("--windows", type=window, nargs="+", required=True)
+    wake.add_argument("--tail", type=float, default=2e-6)
     wake.add_argument("--band", type=float, default=0.01)
     wake.add_argument("--ready-threshold", type=float, default=0.8)
+    wake.add_argument("--cal-threshold", type=float, default=0.8)
     wake.set_defaults(run=wake_command)
 
     arguments = parser.parse_args(argv)

@@ -203,42 +203,80 @@ def test_settle_fails_on_missing_file(tmp_path):
 
 # Synthetic wake-up
 
-def wake_rows(ready_at, tau, errors):
+def wake_rows(ready_at, tau, close_at, close_error, tail_error):
+    """Output settling from release at 1 us, cal falling at close_at, ready rising at ready_at."""
     rows = []
     for k in range(8001):
-        time = 40e-6 * k / 8000
+        time = 20e-6 * k / 8000
         output = 10e-6 if time < 1e-6 else 10e-6 * (1 - 0.5 * math.exp(-(time - 1e-6) / tau))
-        error = errors[0] if time < 25e-6 else errors[1] if time < 33e-6 else errors[2]
+        if time < close_at:
+            error = close_error
+        else:
+            error = tail_error + (close_error - tail_error) * math.exp(-(time - close_at) / 0.5e-6)
         ready = 1.8 if time >= ready_at else 0.0
-        rows.append([time, output, time, error, time, ready])
+        cal = 1.8 if 1e-6 <= time < close_at else 0.0
+        rows.append([time, output, time, error, time, ready, time, cal])
     return rows
 
 
-@pytest.mark.parametrize("errors, worst", [((0.1e-3, -0.4e-3, 0.2e-3), 0.4),
-                                            ((-0.2e-3, 0.1e-3, 0.45e-3), 0.45)])
-@pytest.mark.parametrize("ready_at", [6e-6, 13e-6])
-def test_wake_figures(tmp_path, capsys, errors, worst, ready_at):
-    tau = 1e-6
+def write_final(path, value):
+    with open(path, "w") as handle:
+        handle.write(f" 1.8 {value:.10e}\n")
+
+
+def wake_figures(tmp_path, rows, final=10e-6):
     path = os.path.join(tmp_path, "wake.txt")
-    write_rows(path, wake_rows(ready_at, tau, errors))
-    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
-                         "--windows", "22e-6,24e-6", "30e-6,32e-6", "38e-6,40e-6"]) == 0
+    final_path = os.path.join(tmp_path, "final.txt")
+    write_rows(path, rows)
+    write_final(final_path, final)
+    return measure.main(["wake", path, "--final-file", final_path, "--release", "1e-6"])
+
+
+@pytest.mark.parametrize("close_error, tail_error", [(4e-3, -0.2e-3), (-6e-3, 0.3e-3)])
+@pytest.mark.parametrize("ready_at", [6e-6, 13e-6])
+def test_wake_figures(tmp_path, capsys, close_error, tail_error, ready_at):
+    tau = 1e-6
+    assert wake_figures(tmp_path, wake_rows(ready_at, tau, 8e-6, close_error, tail_error)) == 0
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
     settled = tau * math.log(0.5 / 0.01)
-    assert float(printed["cal_error_mv"]) == pytest.approx(worst, rel=1e-3)
     assert float(printed["wake_time_us"]) == pytest.approx(max(settled, ready_at - 1e-6) * 1e6, rel=0.01)
     assert float(printed["ready_margin_us"]) == pytest.approx((ready_at - 1e-6 - settled) * 1e6, abs=0.02)
+    assert float(printed["close_error_mv"]) == pytest.approx(abs(close_error) * 1e3, rel=1e-3)
+    assert float(printed["tran_error_mv"]) == pytest.approx(abs(tail_error) * 1e3, rel=0.01)
+
+
+def test_wake_final_from_operating_point(tmp_path, capsys):
+    # A final value 2% low puts the settled output outside the band for the whole run.
+    assert wake_figures(tmp_path, wake_rows(6e-6, 1e-6, 8e-6, 0, 0), final=9.8e-6) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["wake_time_us"]) == pytest.approx(19.0, abs=0.01)
 
 
 def test_wake_fails_without_ready(tmp_path):
-    path = os.path.join(tmp_path, "wake.txt")
-    write_rows(path, wake_rows(50e-6, 1e-6, (0, 0, 0)))
-    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
-                         "--windows", "22e-6,24e-6"]) == 1
+    assert wake_figures(tmp_path, wake_rows(50e-6, 1e-6, 8e-6, 0, 0)) == 1
+
+
+def test_wake_fails_without_cal_fall(tmp_path):
+    rows = [row[:7] + [0.0] for row in wake_rows(6e-6, 1e-6, 8e-6, 0, 0)]
+    assert wake_figures(tmp_path, rows) == 1
 
 
 def test_wake_fails_on_wrong_vector_count(tmp_path):
+    assert wake_figures(tmp_path, [row[:6] for row in wake_rows(6e-6, 1e-6, 8e-6, 0, 0)]) == 1
+
+
+@pytest.mark.parametrize("text", ["", " 1.8 nan\n", " 1.8 0\n", " 1.8 x\n"])
+def test_wake_fails_on_bad_final(tmp_path, text):
     path = os.path.join(tmp_path, "wake.txt")
-    write_rows(path, [row[:4] for row in wake_rows(6e-6, 1e-6, (0, 0, 0))])
-    assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
-                         "--windows", "22e-6,24e-6"]) == 1
+    final_path = os.path.join(tmp_path, "final.txt")
+    write_rows(path, wake_rows(6e-6, 1e-6, 8e-6, 0, 0))
+    with open(final_path, "w") as handle:
+        handle.write(text)
+    assert measure.main(["wake", path, "--final-file", final_path, "--release", "1e-6"]) == 1
+
+
+def test_wake_fails_on_missing_final(tmp_path):
+    path = os.path.join(tmp_path, "wake.txt")
+    write_rows(path, wake_rows(6e-6, 1e-6, 8e-6, 0, 0))
+    assert measure.main(["wake", path, "--final-file", os.path.join(tmp_path, "none.txt"),
+                         "--release", "1e-6"]) == 1
