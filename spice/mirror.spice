@@ -23,9 +23,4 @@ XMc4 out cas3 u4 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41
 XMc5 out cas3 u5 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMc6 out cas3 u6 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
 XMc7 out cas3 u7 vss sky130_fd_pr__nfet_01v8 w=40 l=0.5 nf=4 ad=5.8 as=8.7 pd=41.16 ps=61.74
-
-* estimated wire loads
-Cwgate gate vss 20f
-Cwout out vss 10f
-Cwin in vss 10f
 .ends
