@@ -3,10 +3,11 @@
 BENCH  ?= wake
 CORNER ?= tt
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+PYTHON_EXE ?= python3
 
 include build.mk
 
-.PHONY: all test sim unit clean
+.PHONY: all test sim unit layout layout-image clean
 
 # Build the controller library, then run the whole circuit at typical
 all: cosim
@@ -16,7 +17,7 @@ all: cosim
 	signoff sim signoff/vga.toml function --corner tt
 
 # The project's own tests, then sign-off on every configuration
-test: cosim unit
+test: cosim unit layout
 	@for config in $(CONFIGS); do \
 	  echo "test: signoff run $$config"; \
 	  signoff run $$config || exit 1; \
@@ -29,6 +30,15 @@ unit: cosim
 	bash tests/test_ctrl_cosim.sh
 	@echo "test: trim DAC at tt"
 	bash tests/test_trim_dac.sh
+
+# Draw the mirror; the GDS stays in build/
+layout:
+	@echo "layout: drawing the mirror"
+	$(PYTHON_EXE) layout/mirror.py build/layout/mirror.gds
+
+# Picture of the mirror for the documents
+layout-image: layout
+	$(PYTHON_EXE) layout/mirror_image.py build/layout/mirror.gds doc/mirror_layout.png
 
 # One bench at one corner
 sim: cosim
