@@ -52,7 +52,9 @@ foreach g 1 2 4 8
   if error > $worst
     set worst = "$&error"
   end
-  echo "gain $g: slope $&slope, in at $&v(in)[1] V, vcas $&v(vcas)[1] V"
+  let in_high = v(in)[1]
+  let vcas_high = v(vcas)[1]
+  echo "gain $g: slope $&slope, at full scale in $&in_high V and vcas $&vcas_high V"
 end
 
 let gain_error_pct = 100 * $worst
