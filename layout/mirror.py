@@ -95,7 +95,7 @@ def column(start, end, size, space, margin):
 
 
 def strip_contacts(draw, x, bottom, top):
-    """Licons, li, mcons and met1 down a source or drain strip."""
+    """Licons, li and mcons down a source or drain strip."""
     for y in column(bottom, top, 0.17, 0.17, 0.1):
         draw.centred(LICON, x, y, 0.17, 0.17)
     draw.box(LI, x - 0.085, bottom, x + 0.085, top)
@@ -148,13 +148,14 @@ def draw_units(draw):
     draw.box(LI, first, BAR[0] + 0.035, last, BAR[1] - 0.035)
     draw.box(NPC, first, BAR[0] + 0.015, last, BAR[1] - 0.015)
 
-    # end dummies, gate tied to the outer strip
+    # End dummies, gate tied to the outer strip. Every terminal is on vss,
+    # so LVS drops them as shorted dummies.
     for side in (-1, 1):
         outer = strip_x(-1) if side < 0 else strip_x(strips)
-        x = outer + side * -PITCH / 2
+        x = outer - side * PITCH / 2
         pad = (top + 0.25, top + 0.65)
         draw.box(POLY, x - UNIT_LENGTH / 2, ROW_BOTTOM - 0.13, x + UNIT_LENGTH / 2, pad[1])
-        draw.box(POLY, outer - side * -0.165, pad[0], x, pad[1])
+        draw.box(POLY, outer + side * 0.165, pad[0], x, pad[1])
         poly_contact(draw, outer, sum(pad) / 2, metal=False)
         strip_contacts(draw, outer, ROW_BOTTOM, top)
         draw.box(LI, outer - 0.085, ROW_BOTTOM, outer + 0.085, sum(pad) / 2 + 0.165)
@@ -178,10 +179,11 @@ def draw_units(draw):
         draw.box(MET1, x - 0.13, ROW_BOTTOM, x + 0.13, high)
         via(draw, x, y)
         draw.centred(MCON, x, sum(BAR) / 2, 0.17, 0.17)
+        # one gate stub joins both rows' bars
         draw.box(MET1, x - 0.13, -sum(BAR) / 2 - 0.145, x + 0.13, sum(BAR) / 2 + 0.145, both=False)
         via(draw, x, GATE_TRACK)
         drains.append((x, net))
-    return strip_x(-1) - STRIP / 2, strip_x(strips) + STRIP / 2, drains
+    return strip_x(strips) + STRIP / 2, drains
 
 
 def draw_cascodes(draw, drains):
@@ -268,6 +270,24 @@ def draw_risers(draw, ring):
     return edge, risers
 
 
+def report_centroids():
+    """Centroid of M1 and of each segment against the array's centre."""
+    groups = {"M1": ["in"], "segment 0": ["u0"], "segment 1": ["u1"],
+              "segment 2": ["u2", "u3"], "segment 3": ["u4", "u5", "u6", "u7"]}
+    middle = ROW_BOTTOM + UNIT_FINGER / 2
+    for name, nets in groups.items():
+        places = []
+        for position, net in enumerate(ROW):
+            if net in nets:
+                x = (2 * position + 1 - len(ROW)) * PITCH
+                # row A, and its copy turned by 180 degrees in row B
+                places += [(x, middle), (-x, -middle)]
+        x = sum(place[0] for place in places) / len(places)
+        y = sum(place[1] for place in places) / len(places)
+        offset = max(abs(x), abs(y)) / PITCH
+        print(f"mirror: {name} centroid at ({x:.3f}, {y:.3f}) um, {offset:.2f} finger pitches off centre")
+
+
 def main():
     output = sys.argv[1] if len(sys.argv) > 1 else "build/layout/mirror.gds"
     layout = db.Layout()
@@ -275,8 +295,9 @@ def main():
     cell = layout.create_cell("mirror")
     draw = Drawing(cell, layout)
 
+    report_centroids()
     print("mirror: drawing units, input device and dummies")
-    left, right, drains = draw_units(draw)
+    right, drains = draw_units(draw)
     print("mirror: drawing cascodes")
     draw_cascodes(draw, drains)
     print("mirror: drawing tap ring and risers")
