@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 include build.mk
 
-.PHONY: all test sim unit layout layout-image clean
+.PHONY: all test sim unit layout layout-image crossings clean
 
 # Build the controller library, then run the whole circuit at typical
 all: cosim
@@ -43,6 +43,20 @@ layout-image: layout
 # One bench at one corner
 sim: cosim
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
+
+# Each block's shortest bench at the crossings of the ranges, outside CI
+CROSSING_BENCHES ?= startup dac_wake comparator gain margins loop wake
+CROSSING_CORNERS ?= ss_cold ff_hot_low_supply ss_rc_low ff_rc_high
+crossings: cosim layout
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do \
+	  for bench in $(CROSSING_BENCHES); do \
+	    echo "crossings: $$bench at $$corner"; \
+	    signoff sim signoff/crossings/vga.toml $$bench --corner $$corner --samples 0 \
+	      --out build/crossings/$$bench.$$corner > build/crossings/$$bench.$$corner.log 2>&1; \
+	    grep -E "^$$bench $$corner|^row " build/crossings/$$bench.$$corner.log; \
+	  done; \
+	done
 
 clean:
 	rm -rf build
