@@ -10,7 +10,7 @@ include build.mk
 .PHONY: all test sim unit layout layout-image crossings clean
 
 # Build the controller library, then run the whole circuit at typical
-all: cosim
+all: cosim layout
 	@echo "vga: wake-up at tt"
 	signoff sim signoff/vga.toml wake --corner tt
 	@echo "vga: gain at every setting at tt"
@@ -41,7 +41,7 @@ layout-image: layout
 	$(PYTHON_EXE) layout/mirror_image.py build/layout/mirror.gds doc/mirror_layout.png
 
 # One bench at one corner
-sim: cosim
+sim: cosim layout
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
