@@ -133,10 +133,12 @@ alterparam gsel = 8
 reset
 op
 let static_error = abs(v(in) - v(ref)) * 1e3
+let signed_error = (v(in) - v(ref)) * 1e3
 let static_output = -i(vmeas)
 echo "wake: 1 uA at gain 8, input error $&static_error mV, output $&static_output A"
 wrdata wake_final.txt static_output
 set worst = $&static_error
+set found_error = $&signed_error
 
 * level 2: no input at gain 8
 alterparam ipd = 0
@@ -159,5 +161,31 @@ if static_error > $worst
   set worst = $&static_error
 end
 echo "cal_error_mv = $worst"
+
+* Solve the neighbouring codes at the wake level. The nearest code's error is the
+* rounding share; what the found code adds to it comes from the decisions.
+let low_code = max($found_code - 1, 0)
+let high_code = min($found_code + 1, 63)
+set low_code = $&low_code
+set high_code = $&high_code
+alterparam ipd = 1e-6
+alterparam gsel = 8
+alterparam code = $low_code
+reset
+op
+let low_error = (v(in) - v(ref)) * 1e3
+set low_error = $&low_error
+alterparam code = $high_code
+reset
+op
+let low_error = $low_error
+let high_error = (v(in) - v(ref)) * 1e3
+let search_step_mv = abs(high_error - low_error) / ($high_code - $low_code)
+let rounding_mv = min(abs($found_error), min(abs(low_error), abs(high_error)))
+let search_error_mv = abs($found_error) - rounding_mv
+echo "wake: codes $low_code, $found_code, $high_code give $&low_error, $found_error, $&high_error mV"
+echo "search_step_mv = $&search_step_mv"
+echo "rounding_mv = $&rounding_mv"
+echo "search_error_mv = $&search_error_mv"
 .endc
 .end
