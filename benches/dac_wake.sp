@@ -28,13 +28,13 @@ XMcas ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd
 * DAC under test
 Xdac vdd 0 pd ref ib_dac t5 t4 t3 t2 t1 t0 rounding dacp dacn trim_dac
 
-* first-stage load as in the amplifier: 1 uA a side from the bias into a long NMOS diode
+* first-stage load as in the amplifier: 0.5 uA a side from the bias into a long NMOS diode
 Vmp dacp trimp 0
 Vmn dacn trimn 0
-XMtp trimp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMtn trimn ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMnp trimp trimp 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMnn trimn trimn 0 0 sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMtp trimp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMtn trimn ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMnp trimp trimp 0 0 sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMnn trimn trimn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * estimated wire loads
 Cwp trimp 0 3f

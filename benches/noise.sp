@@ -88,9 +88,9 @@ echo "trim gain $volts_per_amp V/A"
 
 * balance node 1 on the park level in calibration
 alter Vcals dc = $&supply
-set low = -50n
-set high = 50n
-repeat 30
+set low = -500n
+set high = 500n
+repeat 40
   let trial = ($low + $high) / 2
   set trial_value = "$&trial"
   alter Itest dc = $trial_value

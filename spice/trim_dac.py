@@ -27,9 +27,9 @@ def inverter(name, out, inp):
             pfet(f"i{name}p", out, inp, "vdd", 0.84, 0.5)]
 
 
-UNIT = (0.5, 5)       # unit: moderate to strong inversion at about 67 nA
+UNIT = (0.5, 5)       # unit: moderate to strong inversion at about 73 nA
 DIVIDER = (1, 1)      # divider leg, wide enough to escape the narrow-width threshold rise
-DIVIDE = 16           # summing-node current over delivered current
+DIVIDE = 32           # summing-node current over delivered current
 
 
 def write():
@@ -90,14 +90,15 @@ def write():
     add(nfet("cd", "vcas", "pdx", "vss", 0.42, 1))
 
     add("")
-    add("* replica of eight units, cascoded like the summing nodes, on 540 kOhm")
+    add("* replica of eight units, cascoded like the summing nodes, on 510 kOhm")
     for k in range(1, 9):
         add(pfet(f"rep{k}", "rd", "line", "vdd", *UNIT))
     add(pfet("repc1", "force", "vcas", "rd", *DIVIDER))
     add(pfet("repc2", "force", "vcas", "rd", *DIVIDER))
     resistors = ["force"] + [f"force{k}" for k in range(1, 9)] + ["vss"]
     for k in range(9):
-        add(f"XR{k + 1} {resistors[k]} {resistors[k + 1]} vss sky130_fd_pr__res_high_po w=0.35 l=60")
+        length = 60 if k < 8 else 25
+        add(f"XR{k + 1} {resistors[k]} {resistors[k + 1]} vss sky130_fd_pr__res_high_po w=0.35 l={length}")
 
     add("")
     add("* unary cells of eight units; t5 owns four, t4 two, t3 one")

@@ -65,19 +65,18 @@ check() {
 }
 
 # check the figures
-check unit_na 2.2 2.8
-check diff_code0_na -180 -140
-check diff_code63_na 140 180
+check unit_na 1.8 2.4
+check diff_code0_na -150 -110
+check diff_code63_na 110 150
 check step_15_16_lsb 0.9 1.1
 check step_31_32_lsb 0.9 1.1
 check step_47_48_lsb 0.9 1.1
 check rounding_lsb -0.55 -0.45
 check sum_spread_pct 0 1
-check idd_ua 0 5
+check idd_ua 0 12
 check pd_current_na 0 100
-check final_na 140 180
+check final_na 110 150
 check settle_us 0 2.0
-
 if [ "$failures" -ne 0 ]; then
   echo "trim_dac: $failures failed"
   exit 1

@@ -15,8 +15,9 @@ Vt2 t2 0 {vdd*(floor(code/4)-2*floor(code/8))}
 Vt1 t1 0 {vdd*(floor(code/2)-2*floor(code/4))}
 Vt0 t0 0 {vdd*(code-2*floor(code/2))}
 Vround rounding 0 {vdd*round}
-Voutp outp 0 0.45
-Voutn outn 0 0.45
+* outputs at node 1's level
+Voutp outp 0 0.8
+Voutn outn 0 0.8
 
 Xdac vdd 0 pd ref ibias t5 t4 t3 t2 t1 t0 rounding outp outn trim_dac
 

@@ -18,10 +18,14 @@ Vt2 t2 0 {vdd}
 Vt1 t1 0 {vdd}
 Vt0 t0 0 {vdd}
 Vround rounding 0 0
-Voutp outp 0 0.45
-Voutn outn 0 0.45
+* outputs at node 1's level
+Voutp outp 0 0.8
+Voutn outn 0 0.8
 
 Xdac vdd 0 pd ref ibias t5 t4 t3 t2 t1 t0 rounding outp outn trim_dac
+
+* gear integration: trapezoidal ringing on the meter currents would read as a settling tail
+.option method=gear
 
 .control
 set num_threads=1
