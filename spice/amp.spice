@@ -89,13 +89,18 @@ Cccbot gate vss 0.9p
 * park replica of node 1, calibration only: 20 uA at the second stage's density
 XMpks pks ibias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
 XMpkw vpark cenb pks vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpkn vpark vpark vss vss sky130_fd_pr__nfet_01v8 w=12 l=0.25 nf=2 ad=1.74 as=3.48 pd=12.58 ps=25.16
+* 5% narrower than half the second stage: its drain sits about 0.2 V higher, and DIBL at l=0.25 takes about 4 mV off its VGS
+XMpkn vpark vpark npks vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.25 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
+* source resistance as the second stage's switch at half width: the same drop, so vpark matches node 1 in run within a few mV
+* Its gate is on vdd: gated by cen it would let vpark float up in run and leak into node 1 through the reset switch.
+XMpkss npks vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * node-1 reset to the park level, complementary with half-size dummies
-XMcrn trimp crsti vpark vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcrp trimp crstb vpark vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMcdn trimp crstb trimp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMcdp trimp crsti trimp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* l=0.35 cuts the off switches' leakage into node 1 at 125 C, which shifts the trip point.
+XMcrn trimp crsti vpark vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcrp trimp crstb vpark vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.35 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMcdn trimp crstb trimp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMcdp trimp crsti trimp vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica second stage for the comparator, calibration only
 XMrn nrep trimp nrs vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.25 ad=0.2436 as=0.2436 pd=2.26 ps=2.26

@@ -69,13 +69,13 @@ XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
 * Hold the drive node on ref in power-down: it then starts 0.3 V closer to the sinks' threshold.
 XMdoff drive pdx ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* line buffer: sinks at the load's density, degenerated to keep the loop gain near one
+* line buffer: three sinks for the line diode and one for the cascode diode, degenerated to keep the loop gain low
 XMb1 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb3 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMbc vcas drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb nb vss vss sky130_fd_pr__res_high_po w=0.35 l=42
-* line diode, 3 uA at the units' density: its gm sets the line pole
+* line diode, about 2.5 uA: its gm sets the line pole near 5 MHz
 XMld line line vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMlu line pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * cascode gate diode, strong inversion: the units keep 0.3 to 0.5 V across them
