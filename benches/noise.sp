@@ -55,7 +55,7 @@ Rs0 s0s s0 1k
 Xbias vdd 0 pd ib_amp ib_dac ib_cas bias
 Xamp vdd 0 pd cal crst in ref gate ib_amp trimp trimn cmp amp
 Xdac vdd 0 pd ref ib_dac t5 t4 t3 t2 t1 t0 rounding trimp trimn trim_dac
-Xcas vdd 0 pd ib_cas s3 s2 s1 s0 cas3 cas2 cas1 cas0 cascode_bias
+Xcas vdd 0 pd ib_cas ref gate s3 s2 s1 s0 cas3 cas2 cas1 cas0 cascode_bias
 Xmirror in gate out cas3 cas2 cas1 cas0 0 mirror
 
 * the core's estimated wire loads

@@ -8,7 +8,9 @@ Rpda pdsa pda 1k
 Xba vdda 0 pda iampa idaca icasa bias
 XLampa iampa iampa vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdaca idaca idaca vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xca vdda 0 pda icasa sa sa sa sa cas3a cas2a cas1a cas0a cascode_bias
+* reference for the cascode servo
+Vrefa refa 0 {vref}
+Xca vdda 0 pda icasa refa gatea sa sa sa sa cas3a cas2a cas1a cas0a cascode_bias
 Rsa vdda sa 1k
 Rgatea vloada gatea 13.5k
 Xma gatea gatea outa cas3a cas2a cas1a cas0a 0 mirror
@@ -22,7 +24,8 @@ Rpdb pdsb pdb 1k
 Xbb vddb 0 pdb iampb idacb icasb bias
 XLampb iampb iampb vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdacb idacb idacb vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xcb vddb 0 pdb icasb sb sb sb sb cas3b cas2b cas1b cas0b cascode_bias
+Vrefb refb 0 {vref}
+Xcb vddb 0 pdb icasb refb gateb sb sb sb sb cas3b cas2b cas1b cas0b cascode_bias
 Rsb vddb sb 1k
 Rgateb vloadb gateb 13.5k
 Xmb gateb gateb outb cas3b cas2b cas1b cas0b 0 mirror

@@ -13,7 +13,7 @@ Xamp vdd vss pd cal crst in ref gdrv ib_amp trimp trimn cmp amp
 Xdac vdd vss pd ref ib_dac t5 t4 t3 t2 t1 t0 rounding trimp trimn trim_dac
 
 * cascode gates and segment switches
-Xcas vdd vss pd ib_cas s3 s2 s1 s0 cas3 cas2 cas1 cas0 cascode_bias
+Xcas vdd vss pd ib_cas ref gate s3 s2 s1 s0 cas3 cas2 cas1 cas0 cascode_bias
 
 * input device and output array
 Xmirror in gate out cas3 cas2 cas1 cas0 vss mirror

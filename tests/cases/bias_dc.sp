@@ -9,7 +9,8 @@ Vcasb vdd vddcas 0
 Xb vddbias 0 pd iamp idac icas bias
 XLamp iamp iamp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdac idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-Xc vddcas 0 pd icas ss ss ss ss cas3 cas2 cas1 cas0 cascode_bias
+Vref ref 0 0.3
+Xc vddcas 0 pd icas ref gate ss ss ss ss cas3 cas2 cas1 cas0 cascode_bias
 Rs vdd ss 1k
 
 * unit current of 80 uA, output swept by a source
