@@ -87,7 +87,8 @@ module vga_ctrl #(
       bit_index   <= 3'd5;
       first_cycle <= 1'b0;
       trim        <= MID_CODE;
-      cal         <= 1'b0;
+      // Calibration holds from reset, so the hold amplifier brings in to ref during the wait.
+      cal         <= 1'b1;
       rounding    <= 1'b0;
       ready       <= 1'b0;
     end else begin
@@ -99,7 +100,6 @@ module vga_ctrl #(
             bit_index   <= 3'd5;
             first_cycle <= 1'b1;
             trim        <= MID_CODE;
-            cal         <= 1'b1;
             rounding    <= 1'b1;
           end else begin
             count <= count + 1'b1;
