@@ -75,7 +75,9 @@ for entry in "${cases[@]}"; do
       "reset_trim_code 32 0" \
       "reset_seg_code 0 0" \
       "ready_us 12 0.6" \
-      "cal_cycles 12 0.05" \
+      "reset_cal_level 1 0" \
+      "cal_release_cycles 15.9 0.05" \
+      "search_cycles 12 0.05" \
       "rounding_cycles 12 0.05" \
       "crst_high_ns 1500 10" \
       "crst_width_ns 250 5" \

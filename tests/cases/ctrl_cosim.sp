@@ -56,11 +56,12 @@ tran 2n 16u
 * power-down state
 meas tran reset_code find v(code) at=0.9u
 meas tran reset_segments find v(segments) at=0.9u
+meas tran reset_cal find v(cal) at=0.9u
 
 * timing
 meas tran pd_release when v(pd)=0.9 fall=1
 meas tran ready_time when v(ready)=0.9 rise=1
-meas tran cal_rise when v(cal)=0.9 rise=1
+meas tran search_start when v(rounding)=0.9 rise=1
 meas tran cal_fall when v(cal)=0.9 fall=1
 meas tran crst_rise when v(crst)=0.9 rise=1
 meas tran crst_fall when v(crst)=0.9 fall=1
@@ -77,17 +78,21 @@ let seg_code = floor(segments_final + 0.5)
 let reset_trim_code = floor(reset_code + 0.5)
 let reset_seg_code = floor(reset_segments + 0.5)
 let ready_us = (ready_time - pd_release)*1e6
-let cal_cycles = (cal_fall - cal_rise)/500n
+let reset_cal_level = floor(reset_cal/1.8 + 0.5)
+let cal_release_cycles = (cal_fall - pd_release)/500n
+let search_cycles = (cal_fall - search_start)/500n
 let rounding_cycles = rounding_area/1.8/500n
 let crst_high_ns = crst_area/1.8*1e9
 let crst_width_ns = (crst_fall - crst_rise)*1e9
-let crst_lead_ns = (crst_rise - cal_rise)*1e9
+let crst_lead_ns = (crst_rise - search_start)*1e9
 echo "trim_code = $&trim_code"
 echo "seg_code = $&seg_code"
 echo "reset_trim_code = $&reset_trim_code"
 echo "reset_seg_code = $&reset_seg_code"
 echo "ready_us = $&ready_us"
-echo "cal_cycles = $&cal_cycles"
+echo "reset_cal_level = $&reset_cal_level"
+echo "cal_release_cycles = $&cal_release_cycles"
+echo "search_cycles = $&search_cycles"
 echo "rounding_cycles = $&rounding_cycles"
 echo "crst_high_ns = $&crst_high_ns"
 echo "crst_width_ns = $&crst_width_ns"
