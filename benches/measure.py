@@ -188,6 +188,36 @@ def last_exit(times, values, start, stop, final, band):
     return times[last] + share * (times[last + 1] - times[last])
 
 
+def level_at(times, values, time):
+    """Value at a time inside the run, interpolated."""
+    if not times[0] <= time <= times[-1]:
+        raise MeasureError(f"time {time:g} s outside the run")
+    k = max(1, next(k for k, sample in enumerate(times) if sample >= time))
+    span = times[k] - times[k - 1]
+    if span == 0:
+        return values[k]
+    return values[k - 1] + (values[k] - values[k - 1]) * (time - times[k - 1]) / span
+
+
+def overshoot(times, values, step, stop, final):
+    """Peak beyond the final value in the step's direction, as a share of the step."""
+    start = level_at(times, values, step)
+    size = final - start
+    if size == 0:
+        raise MeasureError(f"no step at {step:g} s")
+    direction = math.copysign(1.0, size)
+    beyond = [direction * (values[k] - final) for k, time in enumerate(times) if step <= time <= stop]
+    return max(max(beyond), 0.0) / abs(size)
+
+
+def peak_excursion(times, values, start, stop):
+    """Largest magnitude in [start, stop]."""
+    inside = [abs(values[k]) for k, time in enumerate(times) if start <= time <= stop]
+    if not inside:
+        raise MeasureError(f"no samples from {start:g} to {stop:g} s")
+    return max(inside)
+
+
 def first_rise(times, values, start, threshold):
     """First time after start that the value rises through threshold."""
     for k in range(1, len(times)):
@@ -230,15 +260,27 @@ def loop_command(arguments):
 
 def settle_command(arguments):
     rows = read_table(locate(arguments.file))
-    times, (values,) = columns(rows, 1)
+    if arguments.input_error:
+        times, (values, errors) = columns(rows, 2)
+    else:
+        times, (values,) = columns(rows, 1)
     worst = None
-    for step, stop in arguments.steps:
+    figures = []
+    for number, (step, stop) in enumerate(arguments.steps, 1):
         final = average(times, values, stop - arguments.final_share * (stop - step), stop)
         settled = last_exit(times, values, step, stop, final, arguments.band) - step
-        print(f"step at {step * 1e6:.2f} us: final {final:.4g}, settled in {settled * 1e6:.3f} us",
-              file=sys.stderr)
+        peak = overshoot(times, values, step, stop, final)
+        report = f"step at {step * 1e6:.2f} us: final {final:.4g}, settled in {settled * 1e6:.3f} us, overshoot {peak * 100:.2f}%"
+        figures.append(f"step{number}_overshoot_pct = {peak * 100:.4f}")
+        if arguments.input_error:
+            excursion = peak_excursion(times, errors, step, stop)
+            report += f", input excursion {excursion * 1e3:.2f} mV"
+            figures.append(f"step{number}_excursion_mv = {excursion * 1e3:.4f}")
+        print(report, file=sys.stderr)
         worst = settled if worst is None else max(worst, settled)
     print(f"settle_us = {worst * 1e6:.4f}")
+    for figure in figures:
+        print(figure)
 
 
 def wake_command(arguments):
@@ -279,6 +321,8 @@ def main(argv=None):
     settle.add_argument("steps", nargs="+", type=window, help="step time and end of its level, as t0,t1")
     settle.add_argument("--band", type=float, default=0.01)
     settle.add_argument("--final-share", type=float, default=0.1)
+    settle.add_argument("--input-error", action="store_true",
+                        help="the file's second vector is the input-node error v(in) - v(ref)")
     settle.set_defaults(run=settle_command)
 
     wake = commands.add_parser("wake", help="wake time, ready margin and input-node error")

@@ -56,10 +56,11 @@ Xcore vdd 0 in ref out pd cal crst rounding t5 t4 t3 t2 t1 t0 s3 s2 s1 s0 cmp ga
 
 .control
 set num_threads=1
-save i(vmeas)
+save i(vmeas) v(in) v(ref)
 tran 5n 40u
 let output = -i(vmeas)
-wrdata step.txt output
+let error = v(in) - v(ref)
+wrdata step.txt output error
 echo "step run written"
 .endc
 .end

@@ -5,7 +5,7 @@
 module vga_ctrl #(
   parameter int SYNC_CYCLES = 2,
   parameter int WAIT_CYCLES = 2,
-  parameter int SETTLE_CYCLES = 8,
+  parameter int SETTLE_CYCLES = 10,
   parameter bit CMP_KEEP_LEVEL = 1'b1
 ) (
   input  logic       clk,
@@ -26,9 +26,10 @@ module vga_ctrl #(
   localparam logic [COUNT_WIDTH-1:0] WAIT_LAST = COUNT_WIDTH'(WAIT_CYCLES - 1);
   localparam logic [COUNT_WIDTH-1:0] SETTLE_LAST = COUNT_WIDTH'(SETTLE_CYCLES - 1);
 
-  typedef enum logic [1:0] {
+  typedef enum logic [2:0] {
     WAIT,
     SEARCH,
+    PARK,
     SETTLE,
     DONE
   } state_t;
@@ -109,15 +110,22 @@ module vga_ctrl #(
           if (first_cycle) begin
             first_cycle <= 1'b0;
           end else if (bit_index == 3'd0) begin
-            state    <= SETTLE;
-            trim     <= trim_decided;
-            cal      <= 1'b0;
-            rounding <= 1'b0;
+            state       <= PARK;
+            trim        <= trim_decided;
+            first_cycle <= 1'b1;
           end else begin
             bit_index   <= bit_index - 1'b1;
             first_cycle <= 1'b1;
             trim        <= trim_decided | next_mask;
           end
+
+        // Reset the comparator once more before the loop closes, so node 1 meets Cc near its run level.
+        PARK: begin
+          state       <= SETTLE;
+          first_cycle <= 1'b0;
+          cal         <= 1'b0;
+          rounding    <= 1'b0;
+        end
 
         SETTLE:
           if (count == SETTLE_LAST) begin

@@ -68,6 +68,7 @@ XMsr inp cali ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58
 XMn2 gate trimp ns2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * source switch, wide so it adds little degeneration
 XMs2 ns2 run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+* load near 40 uA, short so the bias line it hangs on wakes in about 1 us
 XMp2 np2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=24 l=0.5 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
 * load switch in the drain, in series with a current source only
 * The load stays on in calibration, where it serves the hold stage.
@@ -79,7 +80,8 @@ XMscc trimp cenb ncc vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * In calibration Cc compensates the hold amplifier through its own Rh, half of Rz, so the loop's slow
 * mode settles in half the time. The hold amplifier's node 1 (hold1) sits at the main node 1's run
 * level, so Cc keeps the charge that run needs. In power-down hold1 rests on gate and Cc is empty.
-XMspk hold1 runb nrh vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* long, so its leakage in run draws no offset current from ntop
+XMspk hold1 runb nrh vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XRh nrh ntop vss sky130_fd_pr__res_high_po w=0.35 l=12
 * Rz near 23 kOhm: gm_a1 Rz near 0.25
 XRz ncc ntop vss sky130_fd_pr__res_high_po w=0.35 l=24
@@ -129,9 +131,9 @@ XMi1u ninv1 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.121
 XMi2p cmp ninv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2n cmp ninv1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* M1 diode-connected in power-down, so the photocurrent keeps a path
-XMhn sense pdi gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhp sense pdb gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M1 diode-connected in power-down, so the photocurrent keeps a path; long for low leakage into in
+XMhn sense pdi gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhp sense pdb gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * hold amplifier, calibration only: the main first stage's pair and load on in and ref, at a 4 uA tail
 XMhts holds cenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -144,7 +146,7 @@ XMhr holdd ref holdt holdt sky130_fd_pr__pfet_01v8 w=10 l=2 nf=2 ad=1.45 as=2.9 
 XMhd holdd holdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMho hold1 holdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * hold node 1 on gate in power-down, low in run
-XMhq hold1 pdi gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMhq hold1 pdi gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMhk hold1 run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * S_hold: hold second stage, a copy of the main one on the same load, switched in its source
@@ -205,7 +207,7 @@ XMyd2 yd2 yd2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps
 XMyo1 yx1 yd1 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMyo2 yx2 yd2 vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* thresholds, four units a side, so the hold boost starts near 15 mV
+* thresholds, four units a side
 XMyh11 yx1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMyh12 yx1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMyh13 yx1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58

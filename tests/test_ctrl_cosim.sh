@@ -74,12 +74,12 @@ for entry in "${cases[@]}"; do
       "seg_code $segments 0" \
       "reset_trim_code 32 0" \
       "reset_seg_code 0 0" \
-      "ready_us 12 0.6" \
+      "ready_us 13.45 0.05" \
       "reset_cal_level 1 0" \
-      "cal_release_cycles 15.9 0.05" \
-      "search_cycles 12 0.05" \
-      "rounding_cycles 12 0.05" \
-      "crst_high_ns 1500 10" \
+      "cal_release_cycles 16.9 0.05" \
+      "search_cycles 13 0.05" \
+      "rounding_cycles 13 0.05" \
+      "crst_high_ns 1750 10" \
       "crst_width_ns 250 5" \
       "crst_lead_ns 0 2"; do
     read -r figure_name expected tolerance <<< "$check_args"

@@ -181,7 +181,7 @@ def test_settle_exponential(tmp_path, capsys, low, high):
     write_rows(path, rows)
     assert measure.main(["settle", path, "2e-6,40e-6", "--band", "0.01", "--final-share", "0.2"]) == 0
     printed = capsys.readouterr().out
-    settled = float(printed.split("settle_us = ")[1])
+    settled = float(printed.split("settle_us = ")[1].split()[0])
     # 1% of the final value, starting from a step of |high - low|
     expected = tau * math.log(abs(high - low) / (0.01 * high)) * 1e6
     assert settled == pytest.approx(expected, rel=0.02)
@@ -192,7 +192,7 @@ def test_settle_takes_worst_step(tmp_path, capsys):
     path = os.path.join(tmp_path, "steps.txt")
     write_rows(path, rows)
     assert measure.main(["settle", path, "20e-6,40e-6", "2e-6,20e-6"]) == 0
-    settled = float(capsys.readouterr().out.split("settle_us = ")[1])
+    settled = float(capsys.readouterr().out.split("settle_us = ")[1].split()[0])
     # the falling step to 1 needs 9 / 0.01 = 900 times, the rising one 9 / 0.1 = 90
     assert settled == pytest.approx(math.log(900), rel=0.02)
 
@@ -242,3 +242,71 @@ def test_wake_fails_on_wrong_vector_count(tmp_path):
     write_rows(path, [row[:4] for row in wake_rows(6e-6, 1e-6, (0, 0, 0))])
     assert measure.main(["wake", path, "--release", "1e-6", "--level-end", "24e-6",
                          "--windows", "22e-6,24e-6"]) == 1
+
+
+# Overshoot and input excursion
+
+def ringing_rows(steps, stop, zeta=0.5, omega=2e6 * math.pi, bump=(0.0, 0.0), points=8000):
+    """Second-order steps, with a half-sine input-error bump of (height, start) per step."""
+    root = math.sqrt(1 - zeta * zeta)
+    rows = []
+    for k in range(points + 1):
+        time = stop * k / points
+        level = steps[0][1]
+        error = 0.0
+        for start, target in steps[1:]:
+            if time >= start:
+                elapsed = time - start
+                response = 1 - math.exp(-zeta * omega * elapsed) * (
+                    math.cos(omega * root * elapsed) + zeta / root * math.sin(omega * root * elapsed))
+                level = level + (target - level) * response
+                if elapsed < 1e-6:
+                    error = bump[0] * math.sin(math.pi * elapsed / 1e-6)
+        rows.append([time, level, time, error])
+    return rows
+
+
+@pytest.mark.parametrize("low, high", [(1.0, 10.0), (10.0, 1.0)])
+def test_overshoot_second_order(tmp_path, capsys, low, high):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, ringing_rows([(0, low), (2e-6, high)], 20e-6, bump=(-3e-3, 0)))
+    assert measure.main(["settle", path, "2e-6,20e-6", "--input-error"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # damping 0.5 overshoots by exp(-pi zeta / sqrt(1 - zeta^2)), 16.3%, in either direction
+    assert float(printed["step1_overshoot_pct"]) == pytest.approx(16.30, rel=0.01)
+    assert float(printed["step1_excursion_mv"]) == pytest.approx(3.0, rel=0.01)
+
+
+def test_overshoot_zero_without_ringing(tmp_path, capsys):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    assert measure.main(["settle", path, "2e-6,40e-6"]) == 0
+    printed = capsys.readouterr().out
+    assert float(printed.split("step1_overshoot_pct = ")[1].split()[0]) == pytest.approx(0.0, abs=1e-9)
+    assert "excursion" not in printed
+
+
+@pytest.mark.parametrize("heights", [(2e-3, 5e-3), (5e-3, 2e-3)])
+def test_excursion_each_step(tmp_path, capsys, heights):
+    first = ringing_rows([(0, 1.0), (2e-6, 10.0)], 20e-6, bump=(heights[0], 0))
+    second = ringing_rows([(0, 10.0), (2e-6, 1.0)], 20e-6, bump=(-heights[1], 0))
+    rows = first + [[row[0] + 20e-6, row[1], row[2] + 20e-6, row[3]] for row in second[1:]]
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, rows)
+    assert measure.main(["settle", path, "2e-6,20e-6", "22e-6,40e-6", "--input-error"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["step1_excursion_mv"]) == pytest.approx(heights[0] * 1e3, rel=0.01)
+    assert float(printed["step2_excursion_mv"]) == pytest.approx(heights[1] * 1e3, rel=0.01)
+
+
+def test_settle_input_error_needs_two_vectors(tmp_path):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    assert measure.main(["settle", path, "2e-6,40e-6", "--input-error"]) == 1
+
+
+def test_settle_fails_on_garbled_file(tmp_path):
+    path = os.path.join(tmp_path, "step.txt")
+    with open(path, "w") as handle:
+        handle.write("0 1\n1e-6 one\n2e-6 1\n")
+    assert measure.main(["settle", path, "1e-6,2e-6"]) == 1
