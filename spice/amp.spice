@@ -154,7 +154,7 @@ XMh2 gate hold1 holdn vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.
 XMhs2 holdn cen vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * Slew boost of the main first stage. Each side of a sense pair is compared with three fifths of
-* the sense tail, and a side above it turns on a boost device that adds tens of uA to the tail.
+* the sense tail, and a side above it adds 50 times its excess current to the tail.
 * The boost stays armed in calibration, where both its inputs are on ref, so gm_a1 is the same in the
 * search and in run. Unit-matched thresholds and 8 um2 sense devices hold the threshold against mismatch.
 * sense tail, five units
@@ -184,9 +184,15 @@ XMxh23 xx2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMxk1 xx1 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMxk2 xx2 pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* boost devices into the tail, long so a full swing of their gates gives 10 to 60 uA
-XMxb1 tail xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMxb2 tail xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* excess diodes, so the boost grows with the input beyond the threshold
+XMxe1 xx1 xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMxe2 xx2 xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* boost into the tail, 50 times the excess
+XMxb1 tail xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
+XMxb2 tail xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
+* The same side also pulls gate up, since the second-stage load alone limits a rising gate.
+XMxu gate xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
 
 * Slew boost of the hold amplifier, the same cell on in and ref, calibration only
 * sense tail, seven units
