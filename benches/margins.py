@@ -22,6 +22,7 @@ sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
 import measure  # noqa: E402
 
 TERMINALS = {"d": 1, "g": 2, "s": 3, "b": 4}
+DRIVING = ("d", "s")
 MODES = {"run": 0, "cal": 1}
 FALLBACK = re.compile(r"transient op", re.IGNORECASE)
 
@@ -57,10 +58,11 @@ def logical_lines(text):
 
 
 def insert_break(text, subckt, device, terminal):
-    """Copy of the netlist with the device's terminal moved to tian_load and the probe added.
+    """Copy of the netlist with the device's terminal moved to tian_side and the probe added.
 
-    Returns the new text and the node that drove the terminal. The node must be inner to the
-    subcircuit, so the probe's vectors can be named from the top.
+    A gate, bulk or numbered terminal is driven by its node; a drain or source drives it.
+    Returns the new text and the driver and load nodes of the break, as named inside the
+    subcircuit.
     """
     lines = logical_lines(text)
     inside = False
@@ -85,15 +87,59 @@ def insert_break(text, subckt, device, terminal):
             if position >= len(words) - 1:
                 raise measure.MeasureError(f"{device} has no terminal {terminal}")
             node = words[position]
-            if node.lower() in ports or node == "0":
-                raise measure.MeasureError(f"{device} {terminal} is on {node}, a port of {subckt}: "
-                                           "break at an inner node")
-            words[position] = "tian_load"
-            probe = [f"Vtian tian_load {node} dc 0 ac {{tian_v}}",
-                     f"Itian 0 tian_load dc 0 ac {{tian_i}}"]
+            if node == "0":
+                raise measure.MeasureError(f"{device} {terminal} is on ground")
+            words[position] = "tian_side"
+            if terminal.lower() in DRIVING:
+                # the device drives the node: the series source runs from the device to the node
+                probe = [f"Vtian {node} tian_side dc 0 ac {{tian_v}}",
+                         f"Itian 0 {node} dc 0 ac {{tian_i}}"]
+                driver, load = "tian_side", node
+            else:
+                probe = [f"Vtian tian_side {node} dc 0 ac {{tian_v}}",
+                         f"Itian 0 tian_side dc 0 ac {{tian_i}}"]
+                driver, load = node, "tian_side"
             lines[index:index + 1] = [" ".join(words)] + probe
-            return "\n".join(lines) + "\n", node
+            return "\n".join(lines) + "\n", driver, load
     raise measure.MeasureError(f"no device {device} in subcircuit {subckt}")
+
+
+def read_ports(text):
+    """Ports of every subcircuit in a netlist."""
+    ports = {}
+    for line in logical_lines(text):
+        words = line.split()
+        if len(words) > 1 and words[0].lower() == ".subckt":
+            ports[words[1].lower()] = [word.lower() for word in words[2:] if "=" not in word]
+    return ports
+
+
+def top_vector(node, block_ports, instance, core_text, deck_text):
+    """The name, seen from the deck, of a node of a block instance inside vga_core.
+
+    An inner node is named through the hierarchy. A port is followed to the net that
+    vga_core gives it and, where that net is a port of vga_core, to the deck's net.
+    """
+    if node.lower() not in block_ports:
+        return f"xcore.{instance}.{node}".lower()
+    core_ports = read_ports(core_text).get("vga_core")
+    instance_nodes = None
+    for line in logical_lines(core_text):
+        words = line.split()
+        if words and words[0].lower() == instance.lower():
+            instance_nodes = [word.lower() for word in words[1:-1]]
+    if core_ports is None or instance_nodes is None:
+        raise measure.MeasureError(f"no instance {instance} in vga_core")
+    if len(instance_nodes) != len(block_ports):
+        raise measure.MeasureError(f"{instance} has {len(instance_nodes)} nodes for {len(block_ports)} ports")
+    net = instance_nodes[block_ports.index(node.lower())]
+    if net not in core_ports:
+        return f"xcore.{net}"
+    for line in logical_lines(deck_text):
+        words = line.split()
+        if words and words[0].lower() == "xcore":
+            return words[1 + core_ports.index(net)].lower()
+    raise measure.MeasureError("the deck has no Xcore instance")
 
 
 # Runs
@@ -101,12 +147,11 @@ def insert_break(text, subckt, device, terminal):
 def run_deck(template, header, netlist, case, injection, folder):
     """Run one injection of one case; return the rows that the deck wrote."""
     output = os.path.join(folder, f"margins_{case.name}_{injection}.txt")
-    prefix = f"xcore.{case.instance}"
     if injection == "v":
-        vectors = f"v({prefix}.{case.node}) v({prefix}.tian_load)"
+        vectors = f"v({case.driver_vector}) v({case.load_vector})"
         tian = "tian_v=1 tian_i=0"
     else:
-        vectors = f"i(v.{prefix}.vtian)"
+        vectors = f"i(v.xcore.{case.instance}.vtian)"
         tian = "tian_v=0 tian_i=1"
     parameters = f"mode={case.mode} gsel={case.gain} ipd={case.input:g} code=32 {tian}"
     deck = (template.replace("__HEADER__", header).replace("__NETLIST__", netlist)
@@ -131,6 +176,7 @@ def run_deck(template, header, netlist, case, injection, folder):
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("--deck", default="benches/margins.sp")
+    parser.add_argument("--core", default="spice/vga_core.spice")
     parser.add_argument("cases", nargs="+")
     arguments = parser.parse_args(argv)
     try:
@@ -143,13 +189,18 @@ def main(argv=None):
             netlist_text = handle.read()
         with open(arguments.deck) as handle:
             template = handle.read()
+        with open(arguments.core) as handle:
+            core_text = handle.read()
 
         worst = {}
         for text in arguments.cases:
             case = Case(text)
             print(f"margins: {case.name}, break at {case.device} {case.terminal} in {case.subckt}",
                   file=sys.stderr)
-            broken, case.node = insert_break(netlist_text, case.subckt, case.device, case.terminal)
+            broken, driver, load = insert_break(netlist_text, case.subckt, case.device, case.terminal)
+            block_ports = read_ports(netlist_text).get(case.subckt.lower(), [])
+            case.driver_vector = top_vector(driver, block_ports, case.instance, core_text, template)
+            case.load_vector = top_vector(load, block_ports, case.instance, core_text, template)
             broken_path = os.path.join(folder, f"margins_{case.name}.spice")
             with open(broken_path, "w") as handle:
                 handle.write(broken)
