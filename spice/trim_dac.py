@@ -57,19 +57,20 @@ def write():
     add("* reference amplifier tail, four units: 2 uA for slew on the drive node")
     for k in range(1, 5):
         add(pfet(f"tail{k}", "tail", "ibias", "vdd", 2, 2))
-    add("* 200 kOhm degeneration a side: a wide linear range, so the drive node slews briefly")
+    add("* 150 kOhm degeneration a side: a wide linear range, so the drive node slews briefly")
     for side in ("r", "f"):
-        nodes = ["tail", f"d{side}1", f"d{side}2", f"d{side}3", f"s{side}"]
-        for k in range(4):
+        nodes = ["tail", f"d{side}1", f"d{side}2", f"s{side}"]
+        for k in range(3):
             add(f"XRs{side}{k + 1} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w=0.35 l=50")
     add("* input pair, 16 um2 each: offset on force is an error of the unit current")
-    add(pfet("pr", "nl", "ref", "sr", 4, 4, body="sr"))
-    add(pfet("pf", "drive", "force", "sf", 4, 4, body="sf"))
+    add("* W/L of 4 and 150 kOhm give the tail about 0.15 V more at ss, 1.62 V, -40 C")
+    add(pfet("pr", "nl", "ref", "sr", 8, 2, body="sr"))
+    add(pfet("pf", "drive", "force", "sf", 8, 2, body="sf"))
     add("* mirror load")
     add(nfet("nl", "nl", "nl", "vss", 1, 2))
     add(nfet("no", "drive", "nl", "vss", 1, 2))
-    add("* dominant pole of the reference loop, 0.3 pF")
-    add("XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12")
+    add("* dominant pole of the reference loop, 0.35 pF")
+    add("XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13")
     add("* Hold the drive node on ref in power-down: it then starts 0.3 V closer to the sinks' threshold.")
     add(nfet("doff", "drive", "pdx", "ref", 0.42, 1))
 

@@ -49,23 +49,22 @@ XMtail1 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMtail2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* 200 kOhm degeneration a side: a wide linear range, so the drive node slews briefly
+* 150 kOhm degeneration a side: a wide linear range, so the drive node slews briefly
 XRsr1 tail dr1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRsr2 dr1 dr2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsr3 dr2 dr3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsr4 dr3 sr vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRsr3 dr2 sr vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRsf1 tail df1 vss sky130_fd_pr__res_high_po w=0.35 l=50
 XRsf2 df1 df2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsf3 df2 df3 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsf4 df3 sf vss sky130_fd_pr__res_high_po w=0.35 l=50
+XRsf3 df2 sf vss sky130_fd_pr__res_high_po w=0.35 l=50
 * input pair, 16 um2 each: offset on force is an error of the unit current
-XMpr nl ref sr sr sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMpf drive force sf sf sky130_fd_pr__pfet_01v8 w=4 l=4 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* W/L of 4 and 150 kOhm give the tail about 0.15 V more at ss, 1.62 V, -40 C
+XMpr nl ref sr sr sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XMpf drive force sf sf sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * mirror load
 XMnl nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMno drive nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole of the reference loop, 0.3 pF
-XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=12 l=12
+* dominant pole of the reference loop, 0.35 pF
+XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
 * Hold the drive node on ref in power-down: it then starts 0.3 V closer to the sinks' threshold.
 XMdoff drive pdx ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
