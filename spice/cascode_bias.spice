@@ -32,9 +32,9 @@ XMdb n1 da vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.
 * second stage, eight times the load diode for 4 uA at balance, so vcas swings to 1.1 V at ss cold
 XMcs vcas n1 vss vss sky130_fd_pr__nfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* Miller compensation: unity gain 1 to 1.7 MHz, phase margin over 80 deg
+* Miller compensation: unity gain 1.7 to 3 MHz, phase margin over 74 deg
 XRzs n1 nz vss sky130_fd_pr__res_high_po w=0.35 l=15
-XCcs nz vcas sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+XCcs nz vcas sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 
 * power-down pulls
 XMn1 n1 pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
