@@ -1,9 +1,10 @@
 # Design failures
 
-Each failure met while building the first transistor circuit, with its cause and the fix. Open
-failures say so and have a row in `signoff/pending`. Every figure here is from the schematic.
-Unless a note names another run, it comes from `signoff run signoff/vga.toml` in a clean clone
-(`make test`); block figures name their deck, run once by hand outside CI.
+Each failure met while building the transistor circuit, with its cause and the fix. Open failures
+say so and have a row in `signoff/pending`. Every figure here is from the schematic unless it says
+extracted. Unless a note names another run, it comes from `signoff run signoff/vga.toml` in a clean
+clone (`make test`); block figures name their deck or bench, run once by hand outside CI with
+`signoff sim` at the corner named.
 
 ## Bias
 
@@ -23,10 +24,15 @@ Fix: w=0.5 l=20 wherever a long narrow PMOS is needed.
 **Slow vcas at ss_cold.** 0.76 uA had to slew nine 20 um2 PMOS gates and took 1.43 us, longer than
 the wait. Fix: smaller mirror units (w=5 l=0.5) and an 8 times mirror, 0.81 us.
 
-**Bottom drain voltage rises with temperature (open).** vcas is a diode voltage plus a resistor drop
-carried by the constant-gm current, so the units' bottom drain moves from 0.26 V at ss_cold to
-0.49 V at ff_hot, against M1's 0.3 V (deck `tests/cases/bias_dc.sp`). At 80 uA and 125 C this adds
-about 2% of gain error; the `gain` bench reads 3.16% at ff_hot.
+**Bottom drain voltage rose with temperature.** vcas was a diode voltage plus a resistor drop
+carried by the constant-gm current, so the units' bottom drain moved from 0.26 V at ss_cold to
+0.49 V at ff_hot, against M1's 0.3 V, and the `gain` bench read 3.16% at ff_hot. Fix: vcas comes
+from a quarter-size replica of a unit and its cascode on `gate`, whose bottom drain a two-stage
+servo holds at `ref`. The unit bottoms now sit 2 to 8 mV from `in` from 0.3 to 80 uA at every
+corner (a DC deck by hand), and the gain error is 0.05 to 0.19% (`gain` bench).
+
+**Replica drain and headroom.** The replica's drain goes to vdd rather than to `out`, so it cannot
+follow the output; its bottom drain still sits within 8 mV of the units' at every corner.
 
 ## Trim DAC
 
@@ -37,14 +43,24 @@ power-down and cut the 10 nA unit reference (deck `tests/cases/trim_dac_dc.sp` a
 trial level and the search kept the code below the nearest one. Fix: the cell goes to the negative
 output during the search.
 
-**Unit gate line wakes far too slowly (open).** In power-down the unit gate line sits at vdd, and
-only the 10 nA reference diode pulls it down. The line carries about 6 pF of unit gates, so the
-units take over 100 us to reach their current (deck `tests/cases/trim_dac_wake.sp`, run by
-`tests/test_trim_dac.sh`), while the search runs 2 to 8 us after pd falls. The
-time constant of any diode at the unit current density is the unit's gate capacitance over its
-subthreshold gm, near 1 us for 36 um2 at 2.5 nA, so a line driver alone is not enough. A PMOS
-follower has no headroom at ss_cold and an NMOS follower loop slewed too slowly when stable. The
-calibration therefore does not trim yet: the wake bench at tt keeps close to the untrimmed error.
+**Unit gate line woke far too slowly.** In power-down the unit gate line sat at vdd, and only a
+10 nA reference diode pulled it down through about 6 pF of unit gates, so the units took over
+100 us to reach their current while the search ran 2 to 8 us after pd fell. Running the units at
+16 times the current alone would not have woken them in time either. Fix: 66 units of about 73 nA
+run at 32 times the step, each summing node feeds a divider of 32 legs of which one delivers, and
+the unit line is a diode of about 2.5 uA driven from a reference loop that senses eight replica
+units on 510 kOhm. `dac_wake` reads 0.60 to 0.97 us at four corners.
+
+**DAC reference loop starved at ss.** The reference amplifier's tail had only 15 to 60 mV across
+it at 1.62 V, because narrow PMOS have a high threshold there and 200 kOhm of degeneration used
+the rest. Fix: a pair of W/L 4 and 150 kOhm, which took `dac_wake` at ss_cold from 1.31 to
+1.12 us. The row is still missed there (open, on the pending list).
+
+**Apparent DAC settling tail.** Trapezoidal ringing on the 0 V meter currents alternated by
+20 nA from sample to sample. Fix: gear integration in the DAC's decks.
+
+**Empty summing node.** At code 0 or 63 one summing node carried no current, fell below the
+output and leaked for microseconds. Fix: one keeper unit on each node.
 
 ## Amplifier
 
@@ -53,14 +69,52 @@ typical (an operating point of the amplifier alone, run by hand outside CI), so 
 that step over the first-stage gain. Fix: node 1 is reset to the park level, a replica of the
 second stage's gate voltage, which also parks Cc.
 
-**Slow settling after calibration (open).** When the loop closes, `in` starts at VGS1, up to a few
-hundred mV above `ref`. The boost drives the gate hard, `in` undershoots, and the integrator of the
-PI loop then recovers with a time constant near 1.5 us at 1 uA. At tt the output settles 2.6 us
-after `ready` rises (`wake` bench). A smaller boost (30 instead of 100 times) did not help in a run
-of the same deck by hand outside CI.
+**Slow settling after calibration.** When the loop closed, `in` started at VGS1, up to a few
+hundred mV above `ref`, and the PI loop's slow mode recovered over about 6 us, so the output
+settled 2.6 us after `ready` at tt. Fix: a hold amplifier keeps `in` at `ref` through S_hold during
+calibration, and `cal` is high from the controller's reset, so the close moves only the two
+amplifiers' offset difference (`close_error_mv` 0.2 to 5.7 mV).
 
-**Comparator noise over budget (open).** The `noise` bench's .noise estimate at tt is about 100 uV against 60 uV,
-integrated from 100 Hz to 667 kHz with gm_a1 near 8.5 uS.
+**Hold start-up.** The shared second-stage load woke before the hold stage and Cc started with the
+wrong charge, so `gate` ran away, `in` fell to 0 V and 25 mV remained when `cal` fell at ss_hot.
+Fix: the hold stage's node 1 and Cc rest on `gate` in power-down, and a 4 uA tail with Rh = Rz/2
+halves the slow mode.
+
+**Slow amplifier bias line.** The amplifier's bias line is clamped to vdd in power-down and slewed
+back on the 1 uA reference through about 2.3 pF of mirror gates, so it settled 3 us after pd fell,
+while the hold loop and the first decisions were already running. The search then kept a code two
+steps from the nearest at tt (0.83 mV of error in the `wake` bench). Fix: the bias block sinks
+4 uA into four diode units, so the line settles in about 0.5 us and every mirror keeps its current.
+
+**Boost into node 1.** A boost switched straight into node 1 limit-cycled both loops from rail to
+rail. Fix: the boost feeds the tail.
+
+**Full-swing boost.** A boost of fixed size overshot by up to 164% and left `in` stuck at the
+threshold (5 us of settling). Fix: a boost proportional to the excess current over the threshold,
+plus a pull-up of `gate` on the same side, since the second stage's load limits a rising `gate`.
+
+**Ratioed threshold devices.** Threshold devices of different widths gave a ratio of 0.81 instead
+of 0.7 and a boost gain of 16 instead of 100 (narrow-width effect). Fix: the threshold is three of
+five identical units.
+
+**Close kick.** Node 1 was left at the last decision's level, so the output dipped 20% at the
+close and mismatch samples kept a 17 mV slow tail. Fix: one more comparator reset (a park cycle)
+before `cal` falls. The second stages' mismatch (about 3 mV sigma) still slows some mismatch
+samples, which set the settle count of ten cycles.
+
+**Comparator trip against the loop's null.** The park level lacked the drop across the second
+stage's source switch (8 to 12 mV), which put the trip point 0.05 to 0.09 mV from the null. Fix:
+an always-on replica of that drop and a 5% narrower park device. Gating the replica with `cen`
+first let the park node float to 1.89 V in run and leak 11 nA into node 1 through the reset PMOS
+at ff_hot, so its gate goes to vdd and the reset switches are l=0.35.
+
+**Comparator noise over budget (open).** The `noise` bench's estimate is 81 to 123 uV against
+60 uV. The first stage's mirror load gives 81% of the noise power at tt. Three attempts are
+recorded in `doc/attempts/comparator_noise.md`.
+
+**Leakage in power-down.** Minimum-length logic gates in the amplifier and the cascode bias leaked
+about 0.2 uA each at ff, 125 C, 2.5 uA in all. Fix: l=0.5 gates, as in the trim DAC; an operating
+point of `vga_core` in power-down at ff_hot (by hand) then reads 0.18 uA.
 
 **Floating nodes at DC.** The comparator inverter's input (AC-coupled, its auto-zero switch open
 outside calibration) and the Miller branch in power-down had no DC path, which made operating
@@ -74,9 +128,23 @@ point by gmin or source stepping, fell back to ngspice's transient solution at e
 droops of 15 to 25% and took over ten minutes. A transient run of the same case (by hand, outside CI) shows 0.1%. Fix: the
 bench settles the loop at 1.0 V and ramps the output slowly down to 0.5 V in a transient.
 
-**Offset bench at ss_cold (open).** The operating points at ss_cold converge only by source
-stepping, and at code 0 the loop reads 0.3 V of error, so the range printed there (287 mV) is not a
-true figure. The other corners read 18 to 20 mV.
+**Transient fallback at ss_cold.** Every bench that runs `vga_core` in run mode found no
+operating point at ss_cold by gmin or source stepping, and ngspice fell back to a transient one.
+With ideal 1 uA bias currents the same decks converge, and the bias block alone converged only by
+source stepping. A supply sweep of the bias at ss_cold showed a second state between 1.08 and
+1.24 V, where the start-up stays on while the core does not regulate; such a fold on the stepping
+path defeats the homotopies. In the `wake` bench the fallback used the transient value of `pd` at
+time zero, powered the core down and printed 270 mV.
+
+**Operating point restarts the controller.** An operating point after the wake transient starts
+the cosimulated controller from its reset, so its outputs all read 0. Fix: the `wake` bench wires
+the controller as `vga` does, with a forcing path on each control line, and holds the found code
+for the three operating points.
+
+**Loop break at a pair's drain.** Tian's method broken at one drain of a differential pair read a
+loop gain near 1, because half the signal returns through the other side of the pair and the tail,
+around the break. Fix: the hold loop is broken at its input device's gate; the `margins` bench
+broken at M1's gate reproduces the `loop` bench's margins (62.7 and 74.4 degrees at tt).
 
 **Vectors lost between analyses.** In an ngspice control block a vector made by `let` belongs to
 the current plot, and the next analysis makes a new plot, so sweeps that kept results in vectors
@@ -86,3 +154,17 @@ it goes.
 **Stub core with no DC path on the gate.** A stand-in core for the first cosimulation had no DC
 path on `gate`, so the operating point was singular. The real core has one through S_hold and the
 second stage.
+
+## Mirror layout
+
+**Latch-up tap distance.** Magic's full rules gave 18 LU.2 errors: cascode islands near the
+centre lay over 15 um from a substrate tap. Fix: a tap strip in the gap above M1, joined to the
+ring in li.
+
+**Ideal wire loads in the schematic.** LVS refused the schematic's estimated wire-load
+capacitors. They are removed, since extraction now supplies that capacitance (the extracted gate
+net carries 76 fF, against the 20 fF estimated).
+
+**Unbounded gate drive in the mirror bench.** The first `mirror_gain` bench drove the gate with an
+unbounded amplifier, and at gain 1 the operating point settled with `in` at 0.86 V (6.8% error).
+Fix: the bench's gate drive is bounded to the rails.
