@@ -79,6 +79,88 @@ are in ``benches/`` and their rows in ``signoff/vga.toml`` and the specification
        scale at gain 1.
      - ``wake`` bench at every corner
 
+Review of the first circuit and of the revised plan
+---------------------------------------------------
+
+The first transistor circuit was reviewed on its netlists, its wake waveforms and one sign-off
+run, and the revised plan once more. Each case below was fixed in the plan and then in the
+circuit; the last column names what covers it now.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 10, 19
+     - The trim DAC's unit gate line wakes in over 100 us, so the search runs before the DAC has
+       its current; running the units at 16 times the current alone still takes several us.
+     - critical
+     - Units at 32 times the step with a fixed divider at each summing node; the unit line is a
+       diode of about 2.5 uA driven inside the DAC's reference loop, which senses eight replica
+       units on 510 kOhm; no nanoampere line is clamped to a rail in power-down.
+     - ``dac_wake`` bench and row (at most 1 us); ``margins`` bench, row ``dac_loop_margin``
+       (at least 60 degrees); ``tests/test_trim_dac.sh``
+   * - 11
+     - Operating points at ss_cold fall back to a transient solution.
+     - high
+     - The bias block's start-up and its sense, which folded between 1.08 and 1.24 V of supply at
+       ss_cold; see the failure log.
+     - every bench at ss_cold; signoff's notes
+   * - 12
+     - Gain grows with the number of units because ``vcas`` does not track the units' current.
+     - high
+     - ``vcas`` from a replica unit and cascode on ``gate`` held at ``ref`` by a two-stage servo in
+       ``cascode_bias``.
+     - ``gain`` bench at every corner (row ``gain_accuracy``); ``margins`` bench, row
+       ``vcas_margin``
+   * - 13, 21
+     - The slew boost fails under mismatch, and its idle current differs between calibration and
+       run.
+     - high
+     - Threshold from three of five identical units; a boost proportional to the excess; armed in
+       calibration with both inputs on ``ref``, so it idles alike in both modes.
+     - ``step`` bench at every corner and in the mismatch run (rows ``step_settling``,
+       ``step_settling_mismatch``); row ``cal_error_ff_hot_mismatch``
+   * - 14, 20
+     - cal_error is read while the loop still settles, and a drift test cannot pass in time.
+     - high
+     - The ``wake`` bench holds the found code and solves operating points at 1 uA at gain 8, no
+       input and full scale at gain 1, in the same run; the transient's last 2 us are reported as
+       ``tran_error_mv``.
+     - ``wake`` bench: rows ``cal_error``, ``cal_error_mismatch``, ``cal_error_noiseless`` and
+       their stretch rows
+   * - 15, 18
+     - ``ready`` rises before the output settles, because the close from a diode-connected M1 moves
+       1.35 pC through the PI loop's slow mode.
+     - high
+     - A hold amplifier keeps ``in`` at ``ref`` through S_hold in calibration; ``cal`` is high from
+       the controller's reset; a park cycle resets node 1 before the close; ten settle cycles.
+     - ``wake`` bench: rows ``close_error`` (at most 10 mV), ``ready_margin``, ``wake_time`` and
+       their mismatch rows; ``margins`` bench, row ``hold_margin``
+   * - 16, 22
+     - Comparator noise is 81 to 124 uV against 60 uV.
+     - medium
+     - Contributors named from .noise (the first stage's mirror load, 81%); three attempts
+       recorded. Not closed.
+     - ``noise`` bench (row ``comparator_noise``, on the pending list); ``comparator`` bench
+   * - 17
+     - Power-down current is 2.3 uA at ff_hot.
+     - low
+     - Minimum-length logic gates leaked about 0.2 uA each; they are l=0.5 now.
+     - ``supply`` bench (``powerdown_current``, reported)
+   * - 23
+     - The static residual after the search is over the noiseless budget and mostly systematic.
+     - high
+     - The ``wake`` bench splits it into the rounding share (the nearest code's error) and the
+       search's share (what the found code adds), and the ``comparator`` bench gives the trip
+       point against the closed-loop null; the amplifier's bias line, which woke after the first
+       decisions, was the largest part and is fixed.
+     - ``wake`` bench (``rounding_mv``, ``search_error_mv``); row ``comparator_flip``
+
 Further points
 --------------
 
