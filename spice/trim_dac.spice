@@ -1,4 +1,5 @@
 * Six-bit current trim DAC
+* Typed out by spice/trim_dac.py; change the script, then run it.
 
 .subckt trim_dac vdd vss pd ref ibias t5 t4 t3 t2 t1 t0 rounding outp outn
 * power-down inverters
