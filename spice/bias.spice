@@ -49,30 +49,15 @@ XRc4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=16.6
 * VGS plus 2.5 times the core drop puts the bottom drains near 5.5 Ut
 XMp5 p5d vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMp6 vnc vpc p5d vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRn1 vnc rn1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn2 rn1 rn2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn3 rn2 rn3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn4 rn3 rn4 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn5 rn4 rn5 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn6 rn5 rn6 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn7 rn6 rn7 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn8 rn7 rn8 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn9 rn8 rn9 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRn10 rn9 xn vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+* one bar, no taps: every tap is a node that gmin stepping loads
+XRn vnc xn vss sky130_fd_pr__res_high_po w=0.35 l=166
 XMn5 xn xn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS cascode gate
-XMp7 xp xp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-XRp1 xp rp1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp2 rp1 rp2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp3 rp2 rp3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp4 rp3 rp4 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp5 rp4 rp5 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp6 rp5 rp6 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp7 rp6 rp7 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp8 rp7 rp8 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp9 rp8 rp9 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRp10 rp9 vpc vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+* half width: with vpg pulled low the cascodes carry twice this diode's current,
+* so the start-up cannot rest at a few nA below 1.2 V at ss cold
+XMp7 xp xp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRp xp vpc vss sky130_fd_pr__res_high_po w=0.35 l=166
 XMn8 vpc vnc n7d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMn7 n7d vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
