@@ -49,14 +49,16 @@ XRc4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=16.6
 * VGS plus 2.5 times the core drop puts the bottom drains near 5.5 Ut
 XMp5 p5d vpg vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMp6 vnc vpc p5d vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
-* one bar, no taps: every tap is a node that gmin stepping loads
+* one bar without taps: ten short bars gave ten nodes that gmin stepping loads,
+* and the operating point at ss cold fell back to a transient
 XRn vnc xn vss sky130_fd_pr__res_high_po w=0.35 l=166
 XMn5 xn xn vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * PMOS cascode gate
-* half width: with vpg pulled low the cascodes carry twice this diode's current,
-* so the start-up cannot rest at a few nA below 1.2 V at ss cold
+* half width: with vpg pulled low the cascodes carry twice this diode's current, so the
+* start-up cannot rest at a few nA below 1.2 V at ss cold; vpc drops about 30 mV
 XMp7 xp xp vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* one bar, as for vnc
 XRp xp vpc vss sky130_fd_pr__res_high_po w=0.35 l=166
 XMn8 vpc vnc n7d vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMn7 n7d vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
@@ -84,8 +86,10 @@ XMs1 vpg sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.
 XMs2 vpc sx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * power-down clamps
-XMc1 vpg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc2 vpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc3 vng pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMc4 vnc pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* long: at ff hot the off-current of short clamps lifts vpc and drains vnc by a few nA,
+* which held the start-up at a few nA below 0.9 V
+XMc1 vpg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc2 vpc pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc3 vng pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMc4 vnc pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 .ends
