@@ -45,8 +45,11 @@ XMazgn2 azm cen vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XMazip azonb azon vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMazin azonb azon vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* bias input, 1 uA from the bias block
-XMpb ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* bias input, 4 uA from the bias block into four units, so each mirror keeps its ratio
+XMpb1 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb2 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb3 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpb4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * pull the bias line to vdd in power-down
 XMpu ibias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
@@ -65,14 +68,14 @@ XMno trimp trimn vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58
 XMss inp calb sense vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMsr inp cali ref vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* second stage, 40 uA: gm2 near 0.9 mS puts the output pole above 30 MHz
-XMn2 gate trimp ns2 vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
+* second stage, 80 uA: gm2 near 1.8 mS keeps the output pole clear of the 6.7 MHz crossover at gain 1, ss_cold
+XMn2 gate trimp ns2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
 * source switch, wide so it adds little degeneration
-XMs2 ns2 run vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMp2 np2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
+XMs2 ns2 run vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+XMp2 np2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 * load switch in the drain, in series with a current source only
 * The load stays on in calibration, where it serves the hold stage.
-XMsp2 gate pdi np2 vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMsp2 gate pdi np2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * Miller branch: S_cc on the node-1 side, then Rz, then Cc with its bottom plate on gate
 * S_cc stays closed in power-down, so the Miller branch never floats
@@ -97,14 +100,14 @@ XCc8 ntop gate sky130_fd_pr__cap_mim_m3_1 w=66 l=66
 * estimated bottom-plate parasitic of Cc, 0.026 fF/um2
 Cccbot gate vss 0.9p
 
-* park replica of node 1, calibration only: 20 uA at the second stage's density
-XMpks pks ibias vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=2 nf=20 ad=11.6 as=12.76 pd=85.8 ps=94.38
+* park replica of node 1, calibration only: 40 uA at the second stage's density
+XMpks pks ibias vdd vdd sky130_fd_pr__pfet_01v8 w=160 l=2 nf=40 ad=23.2 as=24.36 pd=171.6 ps=180.2
 XMpkw vpark cenb pks vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * 5% narrower than half the second stage: its drain sits about 0.2 V higher, and DIBL at l=0.25 takes about 4 mV off its VGS
-XMpkn vpark vpark npks vss sky130_fd_pr__nfet_01v8 w=11.4 l=0.25 nf=2 ad=1.653 as=3.306 pd=11.98 ps=23.96
+XMpkn vpark vpark npks vss sky130_fd_pr__nfet_01v8 w=22.8 l=0.25 nf=4 ad=3.306 as=4.959 pd=23.96 ps=35.94
 * source resistance as the second stage's switch at half width: the same drop, so vpark matches node 1 in run within a few mV
 * Its gate is on vdd: gated by cen it would let vpark float up in run and leak into node 1 through the reset switch.
-XMpkss npks vdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMpkss npks vdd vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * node-1 reset to the park level, complementary with half-size dummies
 * l=0.35 cuts the off switches' leakage into node 1 at 125 C, which shifts the trip point.
@@ -155,8 +158,8 @@ XMhq hold1 pdi gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 XMhk hold1 run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * S_hold: hold second stage, a copy of the main one on the same load, switched in its source
-XMh2 gate hold1 holdn vss sky130_fd_pr__nfet_01v8 w=24 l=0.25 nf=4 ad=3.48 as=5.22 pd=25.16 ps=37.74
-XMhs2 holdn cen vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMh2 gate hold1 holdn vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
+XMhs2 holdn cen vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * Slew boost of the main first stage. Each side of a sense pair is compared with three fifths of
 * the sense tail, and a side above it adds 50 times its excess current to the tail.
