@@ -32,7 +32,7 @@ Xmb gateb gateb outb cas3b cas2b cas1b cas0b 0 mirror
 Routb vloadb outb 5k
 
 .save @m.xba.xmn1.msky130_fd_pr__nfet_01v8[id] @m.xbb.xmn1.msky130_fd_pr__nfet_01v8[id]
-.save @m.xba.xmo1c.msky130_fd_pr__nfet_01v8[id] @m.xbb.xmo1c.msky130_fd_pr__nfet_01v8[id]
+.save @m.xba.xmo1c_1.msky130_fd_pr__nfet_01v8[id] @m.xbb.xmo1c_1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xba.xms1.msky130_fd_pr__nfet_01v8[id] @m.xbb.xms1.msky130_fd_pr__nfet_01v8[id]
 .save @m.xba.xms2.msky130_fd_pr__nfet_01v8[id] @m.xbb.xms2.msky130_fd_pr__nfet_01v8[id]
 .save v(cas3a) v(cas3b) i(vddb)
@@ -69,8 +69,8 @@ let startupb = abs(@m.xbb.xms1.msky130_fd_pr__nfet_01v8[id][last]) + abs(@m.xbb.
 let startup_branch_na = 1e9 * max(startupa, startupb)
 
 * ib_amp of each case against the other
-let ampa = @m.xba.xmo1c.msky130_fd_pr__nfet_01v8[id][last]
-let ampb = @m.xbb.xmo1c.msky130_fd_pr__nfet_01v8[id][last]
+let ampa = @m.xba.xmo1c_1.msky130_fd_pr__nfet_01v8[id][last]
+let ampb = @m.xbb.xmo1c_1.msky130_fd_pr__nfet_01v8[id][last]
 let bias_error_pct = 100 * abs(ampa - ampb) / max(abs(ampb), 1n)
 let ib_amp_na = 1e9 * ampb
 let vcas_v = v(cas3b)[last]

@@ -1,11 +1,11 @@
 * Constant-gm bias
 
 .subckt bias vdd vss pd ib_amp ib_dac ib_cas
-* power-down inverters, l=0.5 against leakage at ff, 125 C
-XMipn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMipp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-XMiin pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMiip pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+* power-down inverters
+XMipn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMipp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+XMiin pdi pdb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMiip pdi pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 
 * PMOS mirror
 * moderate inversion at 1 uA, 20/1: VSG 1.1 V at ss cold leaves the NMOS side 0.5 V
@@ -40,10 +40,7 @@ XMn2_8 n2d vng nr vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10
 
 * core resistor
 * about 70 kOhm sets 1.0 uA at tt
-XRc1 nr nr1 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRc2 nr1 nr2 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRc3 nr2 nr3 vss sky130_fd_pr__res_high_po w=0.35 l=16.6
-XRc4 nr3 vss vss sky130_fd_pr__res_high_po w=0.35 l=16.6
+XRc nr vss vss sky130_fd_pr__res_high_po w=0.35 l=66.4
 
 * NMOS cascode gate
 * VGS plus 2.5 times the core drop puts the bottom drains near 5.5 Ut

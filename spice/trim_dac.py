@@ -58,10 +58,9 @@ def write():
     for k in range(1, 5):
         add(pfet(f"tail{k}", "tail", "ibias", "vdd", 2, 2))
     add("* 150 kOhm degeneration a side: a wide linear range, so the drive node slews briefly")
+    add("* One bar each: the joins of a series string, loaded by gmin stepping, kept the operating point from converging at ss_cold.")
     for side in ("r", "f"):
-        nodes = ["tail", f"d{side}1", f"d{side}2", f"s{side}"]
-        for k in range(3):
-            add(f"XRs{side}{k + 1} {nodes[k]} {nodes[k + 1]} vss sky130_fd_pr__res_high_po w=0.35 l=50")
+        add(f"XRs{side} tail s{side} vss sky130_fd_pr__res_high_po w=0.35 l=150")
     add("* input pair, 16 um2 each: offset on force is an error of the unit current")
     add("* W/L of 4 and 150 kOhm give the tail about 0.15 V more at ss, 1.62 V, -40 C")
     add(pfet("pr", "nl", "ref", "sr", 8, 2, body="sr"))
@@ -96,10 +95,8 @@ def write():
         add(pfet(f"rep{k}", "rd", "line", "vdd", *UNIT))
     add(pfet("repc1", "force", "vcas", "rd", *DIVIDER))
     add(pfet("repc2", "force", "vcas", "rd", *DIVIDER))
-    resistors = ["force"] + [f"force{k}" for k in range(1, 9)] + ["vss"]
-    for k in range(9):
-        length = 60 if k < 8 else 25
-        add(f"XR{k + 1} {resistors[k]} {resistors[k + 1]} vss sky130_fd_pr__res_high_po w=0.35 l={length}")
+    add("* reference resistor, 510 kOhm in one bar")
+    add("XRforce force vss vss sky130_fd_pr__res_high_po w=0.35 l=505")
 
     add("")
     add("* unary cells of eight units; t5 owns four, t4 two, t3 one")

@@ -51,12 +51,9 @@ XMtail2 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.
 XMtail3 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMtail4 tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 * 150 kOhm degeneration a side: a wide linear range, so the drive node slews briefly
-XRsr1 tail dr1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsr2 dr1 dr2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsr3 dr2 sr vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsf1 tail df1 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsf2 df1 df2 vss sky130_fd_pr__res_high_po w=0.35 l=50
-XRsf3 df2 sf vss sky130_fd_pr__res_high_po w=0.35 l=50
+* One bar each: the joins of a series string, loaded by gmin stepping, kept the operating point from converging at ss_cold.
+XRsr tail sr vss sky130_fd_pr__res_high_po w=0.35 l=150
+XRsf tail sf vss sky130_fd_pr__res_high_po w=0.35 l=150
 * input pair, 16 um2 each: offset on force is an error of the unit current
 * W/L of 4 and 150 kOhm give the tail about 0.15 V more at ss, 1.62 V, -40 C
 XMpr nl ref sr sr sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -95,15 +92,8 @@ XMrep7 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.
 XMrep8 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 XMrepc1 force vcas rd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrepc2 force vcas rd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XR1 force force1 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR2 force1 force2 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR3 force2 force3 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR4 force3 force4 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR5 force4 force5 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR6 force5 force6 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR7 force6 force7 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR8 force7 force8 vss sky130_fd_pr__res_high_po w=0.35 l=60
-XR9 force8 vss vss sky130_fd_pr__res_high_po w=0.35 l=25
+* reference resistor, 510 kOhm in one bar
+XRforce force vss vss sky130_fd_pr__res_high_po w=0.35 l=505
 
 * unary cells of eight units; t5 owns four, t4 two, t3 one
 XMu1_1 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=5 ad=0.145 as=0.145 pd=1.58 ps=1.58
