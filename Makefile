@@ -45,7 +45,7 @@ sim: cosim layout
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES ?= startup dac_wake comparator gain margins loop wake
+CROSSING_BENCHES ?= startup dac_wake comparator gain loop dac_loop vcas_loop hold_loop wake
 CROSSING_CORNERS ?= ss_cold ff_hot_low_supply ss_rc_low ff_rc_high
 crossings: cosim layout
 	@mkdir -p build/crossings

@@ -1,0 +1,30 @@
+# Trim DAC wake and reference loop at the slow and cold corners
+
+The `dac_wake` row holds the DAC's full-scale output within 1% of its final value 1 us after `pd`
+falls, and the `dac_loop_margin` row holds the reference loop's phase margin at 60 degrees. Both
+are met at tt, ss_hot and ff_hot; `dac_wake` is missed at ss_cold, and `dac_loop_margin` at
+ss_cold and ff_cold. Figures are on the schematic.
+
+## Attempt 1: the buffered line
+
+Units at 32 times the step with dividers, the unit line a 2.5 uA diode driven inside the reference
+loop: `dac_wake` 0.66 us at tt, 1.31 us at ss_cold, where the reference amplifier's tail had only
+15 to 60 mV across it at 1.62 V.
+
+## Attempt 2: headroom for the reference amplifier
+
+A pair of W/L 4 and 150 kOhm of degeneration: 1.12 us at ss_cold with an ideal bias, 1.11 us with
+the real one. The bias takes about 0.15 us to start, the drive node slews about 0.3 us before the
+line moves, and the line then overshoots about twice and recovers on a loop held near 60 degrees.
+
+## Attempt 3: a faster loop
+
+A wider pair, another sink degeneration and a smaller dominant-pole capacitor were each slower,
+and a faster loop fell below 60 degrees (all variants by hand with `signoff sim`, not kept). With
+the real bias the reference loop reads 56.6 degrees at ss_cold and 57.1 at ff_cold.
+
+## Best figure
+
+`dac_wake` 1.11 us at ss_cold (0.60 to 0.96 us elsewhere); `dac_loop_margin` 56.6 degrees at
+ss_cold. The search starts 2 us after `pd` falls, so the controller's timing holds with the
+slower DAC, and the `wake` bench finds the nearest code at ss_cold.
