@@ -8,11 +8,13 @@ raises `ready`.
 
 The core is an active-input current mirror. A PMOS-input two-stage Miller amplifier compares the
 input node with the reference and drives the common gate of the input device M1 and of a cascoded
-array of eight units, so the input resistance is 1/gm1 divided by the loop gain. At wake-up the
-amplifier's inputs are both put on the reference, its Miller capacitor is parked, M1 is held
-diode-connected, and the first stage runs open loop as its own comparator. A SystemVerilog
-controller at 2 MHz sets the trim through a current DAC in the first-stage load and holds it until
-the next power-down.
+array of eight units, so the input resistance is 1/gm1 divided by the loop gain. The units'
+cascode gate comes from a replica unit whose bottom drain a servo holds at the reference, so every
+unit copies M1 at every current. During calibration the amplifier's inputs are both put on the
+reference, its Miller capacitor serves a small hold amplifier that keeps the input node at the
+reference through the array's gate, and the first stage runs open loop as its own comparator. A
+SystemVerilog controller at 2 MHz sets the trim through a current DAC in the first-stage load and
+holds it until the next power-down.
 
 ```
   vpdc                                                     vterm
@@ -23,12 +25,12 @@ the next power-down.
         |             amp: pair, load, second stage --+-- gate    |
   ref --+-- S_ref ----(+) (calibration)               |   +-------+--------+
   ref --+-------------(-)   Cc-Rz from node 1 to gate-+   | cascodes       |<- cas0..3 <- cascode_bias
-        |                   trimp/trimn <- trim_dac       | units 1,1,2,4  |
-        +-- S_hold -- gate  comparator: replica stage,    | (gate)         |
-        M1 (gate)           auto-zeroed buffer            +-------+--------+
-        vss                                                    vss
+        |                   trimp/trimn <- trim_dac       | units 1,1,2,4  |   (replica servo on ref)
+        +-- hold amp, S_hold -- gate (calibration)        | (gate)         |
+        M1 (gate)           comparator: replica stage,    +-------+--------+
+        vss                 auto-zeroed buffer                 vss
   bias (constant gm, start-up) -> amp, trim_dac, cascode_bias
-  vga_ctrl (SystemVerilog in d_cosim, 2 MHz): pd synchroniser, wait, SAR, settle, gain decode, ready
+  vga_ctrl (SystemVerilog in d_cosim, 2 MHz): pd synchroniser, wait, SAR, park, settle, gain decode, ready
 ```
 
 ## Pins
@@ -52,52 +54,86 @@ unknown state until the next `pd` pulse.
 
 | Block | File | Contents |
 |---|---|---|
-| `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up, 1 uA sinks |
-| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, second stage, Cc and Rz, switches, replica stage, auto-zeroed comparator |
-| `trim_dac` | `spice/trim_dac.spice` | 6-bit current trim, unit set by `ref` across a res_high_po, unary top bits, rounding cell |
-| `cascode_bias` | `spice/cascode_bias.spice` | cascode gate voltage and the four segment switches |
-| `mirror` | `spice/mirror.spice` | M1 and eight units with their cascodes |
+| `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up; 4 uA to the amplifier, 1 uA to the DAC and the cascode bias |
+| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator |
+| `trim_dac` | `spice/trim_dac.spice` | 6-bit current trim: units at 32 times the step with dividers, unit line driven inside a reference loop on `ref` across 510 kOhm, unary top bits, rounding cell |
+| `cascode_bias` | `spice/cascode_bias.spice` | replica unit and cascode on `gate`, servo holding its bottom drain at `ref`, four segment switches |
+| `mirror` | `spice/mirror.spice`, `layout/mirror.py` | M1 and eight units with their cascodes, drawn in common centroid |
 | `vga_core` | `spice/vga_core.spice` | all analog blocks |
 | `vga` | `spice/vga.spice` | `vga_core` and the controller through d_cosim |
-| `vga_ctrl` | `rtl/vga_ctrl.sv` | reset synchroniser, wait, SAR with rounding, settle count, gain decode |
+| `vga_ctrl` | `rtl/vga_ctrl.sv` | reset synchroniser, wait, SAR with rounding, park cycle, settle count, gain decode |
 
-Every block is a hand-written SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and
-cap_mim_m3_1, with junction areas on every device and estimated wire loads on long nets.
+Every block is a SPICE subcircuit on nfet_01v8, pfet_01v8, res_high_po and cap_mim_m3_1, with
+junction areas on every device. All are hand-written except `spice/trim_dac.spice`, which
+`spice/trim_dac.py` types out (a test checks that they agree). The schematics carry estimated
+wire loads on long nets, except `mirror`, which is drawn: every row simulates its extracted
+netlist (capacitance only).
+
+## Wake-up
+
+`cal` is high from the controller's reset, so the hold amplifier brings `in` to `ref` while the
+synchroniser and the wait run. Each bit of the search takes two cycles, the comparator reset in
+the first half cycle. A park cycle resets node 1 once more, `cal` falls, and `ready` rises ten
+cycles later.
+
+| Phase | Cycles at 2 MHz | Time |
+|---|---|---|
+| Reset synchroniser after `pd` falls | 2 | 1.0 us |
+| Wait for bias, DAC and hold loop | 2 | 1.0 us |
+| Search, two cycles a bit | 12 | 6.0 us |
+| Park, then settle to `ready` | 1 + 10 | 5.5 us |
+| Total | 27 | 13.5 us |
 
 ## Results
 
-Figures from the schematic (every block as transistors, the controller in d_cosim where the bench
-uses `vga`), all from one `signoff run signoff/vga.toml` made by `make test` in a clean clone; its
-report is `build/signoff/vga/`. The worst corner is taken over tt, ss_cold, ss_hot, ff_cold and
-ff_hot. Mismatch and layout are not closed yet, and every row still open is listed in
-`signoff/pending`.
+Every figure below comes from one `signoff run signoff/vga.toml` and one
+`signoff run signoff/mirror.toml`, made by `make test` in a clean clone; the reports are in
+`build/signoff/vga/` and `build/signoff/mirror/`. Each row holds at tt, ss_cold, ss_hot, ff_cold
+and ff_hot, and the mismatch rows over 20 fixed-seed samples at tt (10 at ff_hot for its own row).
+The netlist is the schematic of every block but the mirror, which is extracted; the Status column
+says so. Rows still open are listed in `signoff/pending`, with their attempts in `doc/attempts/`.
 
-| Figure | tt | Worst corner | Limit | Netlist | Bench |
-|---|---|---|---|---|---|
-| Worst gain error, whole circuit after wake and trim | 0.75% | 2.58% at ss_cold | at most 3% | schematic | `function` |
-| Wake time, 1 uA at gain 8 | 14.1 us | 17.8 us at ss_hot | at most 15 us | schematic | `wake` |
-| `ready` after the output settles | -2.6 us | -5.8 us at ss_hot | at least 0 | schematic | `wake` |
-| Input-node error after calibration, worst of three levels | 32.8 mV | 95.4 mV at ss_cold | at most 0.6 mV | schematic | `wake` |
-| Trim range, smaller side | 19.2 mV | 18.5 mV at ff_cold | at least 15 mV | schematic | `offset` |
-| Current gain error, worst setting | 1.72% | 3.16% at ff_hot | at most 3% | schematic | `gain` |
-| Bandwidth, gain 8, 10 uA | 1.53 MHz | 1.20 MHz at ff_hot | at least 1 MHz | schematic | `bandwidth` |
-| Output change from 1.0 V to 0.5 V at 80 uA | | 0.12% at ss_cold | at most 1% | schematic | `compliance` |
-| Phase margin, every gain, 1 uA to full scale | 62.8 deg | 56.7 deg at ss_cold | at least 55 deg | schematic | `loop` |
-| Gain margin | 18.7 dB | 14.9 dB at ss_cold | at least 10 dB | schematic | `loop` |
-| Quiescent supply current, no input | 59.4 uA | | at most 160 uA | schematic | `supply` |
-| Power-down supply current | 6.3 nA | 2.3 uA at ff_hot | reported | schematic | `supply` |
-| Bias start-up, settled within 2% | 0.44 us | 0.47 us at ss_cold | at most 5 us | schematic | `startup` |
-| Start-up branch current after start-up | 0.2 pA | 46 pA at ff_hot | at most 10 nA | schematic | `startup` |
-| Comparator flip error | 0.063 mV | 2.9 mV at ss_cold | at most 0.05 mV | schematic | `comparator` |
-| Step settling within 1% | 3.34 us | 4.39 us at ss_cold | at most 3 us | schematic | `step` |
-| Comparator noise (an estimate from .noise) | 102 uV | 124 uV at ss_hot | at most 60 uV | schematic | `noise` |
+<!-- results: begin -->
+<!-- results: end -->
 
-The input-node error after calibration is large because the trim DAC's unit gate line wakes far
-too slowly (see `doc/failures.md`): the search runs before the DAC has its current, and the dark
-level at the end of the run has not settled either. The trim range at ss_cold reads 288 mV because
-its operating points there converge only by source stepping and the loop is lost at code 0; that
-figure is not a true one and is left out of the worst corner above. The quiescent current does not
-include the controller, which runs in d_cosim and draws nothing from `vdd` there.
+At ss_cold the operating points of the `offset` bench at codes 0 and 16, and some of the
+`comparator`, `noise` and `vcas_loop` benches, still fall back to a transient one (signoff notes
+it), so their ss_cold figures are not true ones; see `doc/attempts/operating_point.md`. The
+quiescent current does not include the controller, which runs in d_cosim and draws nothing from
+`vdd` there. The comparator noise is an estimate from `.noise`, since ngspice's devices are
+silent in transient runs.
+
+## Calibration error
+
+The `wake` bench holds the code that the search found and solves three operating points in the same
+run: 1 uA at gain 8, no input at gain 8, and full scale at gain 1. The worst is `cal_error_mv`.
+It also solves the neighbouring codes, so the error splits into named parts.
+
+| Part | Figure | Bench |
+|---|---|---|
+| Rounding: the nearest code's error, at most half a step | `wake.rounding_mv` | `wake` |
+| Search: what the found code adds to the nearest one's error | `wake.search_error_mv` | `wake` |
+| Trip point against the closed-loop null, with the reset switches' charge | `comparator.flip_error_mv` | `comparator` |
+| Finite gain from 0.3 to 80 uA: the spread of the three levels | `wake` log | `wake` |
+| Change when the loop closes | `wake.close_error_mv` | `wake` |
+
+In the run above the search found the nearest code at every corner (`search_error_mv` 0), so the
+error is the rounding share plus the spread of the three levels, which stays within a few tens of
+microvolts. The largest part before this split was the amplifier's bias line: clamped to `vdd` in
+power-down and slewed back on 1 uA, it settled 3 us after `pd` fell and corrupted the first
+decisions, so the search kept a code two steps away at tt. It now takes 4 uA into four diode units.
+
+## Layout
+
+`layout/mirror.py` draws M1 and the eight units in two rows in common centroid (row A reads u4 u2
+u5 u0 M1 u1 u6 u3 u7, row B is row A turned by 180 degrees), each cascode above its unit's drain,
+one end dummy a row end, a substrate tap ring and a tap strip above M1. `make layout` writes
+`build/layout/mirror.gds`, and `make layout-image` draws `doc/mirror_layout.png`. The cell is
+61 by 67 um. Signoff's checks of the drawn mirror (Magic and KLayout DRC, netgen LVS, extraction)
+and its `mirror_gain` row are in `signoff/mirror.toml`; a planted slip (one unit's cascode gate on
+the wrong segment line) must fail its LVS.
+
+![mirror layout](doc/mirror_layout.png)
 
 ## Using it
 
@@ -111,6 +147,8 @@ on the pending list.
 | `make` | builds the controller's cosimulation library and runs the whole circuit at typical, printing the wake-up and gain figures |
 | `make test` | the project's own tests, then `signoff run` on every configuration in `signoff/` |
 | `make sim BENCH=wake CORNER=ss_hot` | one bench at one corner |
+| `make layout` | draws the mirror into `build/layout/` |
+| `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI; the record is `doc/crossings.md` |
 
 The test command of the project is `make test`; CI runs it through `.ci/run`.
 
@@ -118,9 +156,10 @@ The test command of the project is `make test`; CI runs it through `.ci/run`.
 
 | Folder | Contents |
 |---|---|
-| `spice/` | the circuit, one block a file |
+| `spice/` | the circuit, one block a file, and the DAC's netlist writer |
 | `rtl/` | the controller and its cosimulation wrapper |
-| `benches/` | ngspice benches and `measure.py` (loop margins, settling, wake-up figures) |
-| `signoff/` | the sign-off configuration, the specification's locked limits and the pending list |
-| `tests/` | tests of the measurement script, the controller in d_cosim and the trim DAC; inputs in `tests/cases/` |
-| `doc/` | the design review table and the failure log |
+| `layout/` | the mirror's drawing script and its picture script |
+| `benches/` | ngspice benches, `measure.py` (loop margins, settling, wake-up figures) and `margins.py` (inner loops by Tian's method) |
+| `signoff/` | the sign-off configurations, the specification's locked limits, the crossings configuration and the pending list |
+| `tests/` | tests of the scripts, the controller in d_cosim and the trim DAC; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | the design review table, the failure log, the attempt records, the crossings record, the README's results script and the layout picture |

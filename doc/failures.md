@@ -75,6 +75,10 @@ settled 2.6 us after `ready` at tt. Fix: a hold amplifier keeps `in` at `ref` th
 calibration, and `cal` is high from the controller's reset, so the close moves only the two
 amplifiers' offset difference (`close_error_mv` 0.2 to 5.7 mV).
 
+**Hold loop margin (open).** The hold loop reads 45 to 54 degrees against 60 at no input and at
+full scale, because one zero cannot serve M1's 130:1 span of transconductance without slowing the
+close; three attempts are recorded in `doc/attempts/hold_margin.md`.
+
 **Hold start-up.** The shared second-stage load woke before the hold stage and Cc started with the
 wrong charge, so `gate` ran away, `in` fell to 0 V and 25 mV remained when `cal` fell at ss_hot.
 Fix: the hold stage's node 1 and Cc rest on `gate` in power-down, and a 4 uA tail with Rh = Rz/2
@@ -113,8 +117,13 @@ at ff_hot, so its gate goes to vdd and the reset switches are l=0.35.
 recorded in `doc/attempts/comparator_noise.md`.
 
 **Leakage in power-down.** Minimum-length logic gates in the amplifier and the cascode bias leaked
-about 0.2 uA each at ff, 125 C, 2.5 uA in all. Fix: l=0.5 gates, as in the trim DAC; an operating
-point of `vga_core` in power-down at ff_hot (by hand) then reads 0.18 uA.
+about 0.2 uA each at ff, 125 C, 2.5 uA in all. Fix: l=0.5 gates, as in the trim DAC; the `supply`
+bench then reads 185 nA at ff_hot. The bias block's own inverters stay at l=0.15: at l=0.5 they
+tipped an operating point at ss_cold into the transient fallback.
+
+**Main loop margin at gain 1, ss_cold.** With true operating points at ss_cold the main loop
+read 50.3 degrees at gain 1, full scale (crossover 6.4 MHz), below 55. Fix: the second stage at
+80 uA (twice the width and current), which moves its output pole out; 55.7 degrees.
 
 **Floating nodes at DC.** The comparator inverter's input (AC-coupled, its auto-zero switch open
 outside calibration) and the Miller branch in power-down had no DC path, which made operating
@@ -129,12 +138,17 @@ droops of 15 to 25% and took over ten minutes. A transient run of the same case 
 bench settles the loop at 1.0 V and ramps the output slowly down to 0.5 V in a transient.
 
 **Transient fallback at ss_cold.** Every bench that runs `vga_core` in run mode found no
-operating point at ss_cold by gmin or source stepping, and ngspice fell back to a transient one.
-With ideal 1 uA bias currents the same decks converge, and the bias block alone converged only by
-source stepping. A supply sweep of the bias at ss_cold showed a second state between 1.08 and
-1.24 V, where the start-up stays on while the core does not regulate; such a fold on the stepping
-path defeats the homotopies. In the `wake` bench the fallback used the transient value of `pd` at
-time zero, powered the core down and printed 270 mV.
+operating point at ss_cold by gmin or source stepping, and ngspice fell back to a transient one;
+in the `wake` bench that took the transient value of `pd` at time zero, powered the core down and
+printed 270 mV. With ideal 1 uA bias currents the same decks converged. Three causes were found
+and fixed. A supply sweep of the bias showed a second state between 1.08 and 1.22 V, where the
+start-up held vpg low and the PMOS cascodes copied their gate diode 1:1, so the core rested at
+12 nA at the sense threshold; the diode is now at half width. gmin stepping loaded the joins of
+the ten-bar cascode-gate resistors, the bias core resistor and the trim DAC's reference and
+degeneration resistors, which held the lines off until the last steps; each is one bar now. The
+bias's short power-down clamps leaked enough at the hot corners to hold a start-up state at low
+supply; they are l=1. Some points of the `offset`, `comparator`, `noise` and `vcas_loop` benches
+still fall back at ss_cold (open, `doc/attempts/operating_point.md`).
 
 **Operating point restarts the controller.** An operating point after the wake transient starts
 the cosimulated controller from its reset, so its outputs all read 0. Fix: the `wake` bench wires
