@@ -57,6 +57,7 @@ crossings: cosim layout
 	    grep -E "^$$bench $$corner|^row " build/crossings/$$bench.$$corner.log; \
 	  done; \
 	done
+	python3 doc/crossings.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
 
 clean:
 	rm -rf build

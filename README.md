@@ -118,10 +118,11 @@ It also solves the neighbouring codes, so the error splits into named parts.
 | Change when the loop closes | `wake.close_error_mv` | `wake` |
 
 In the run above the search found the nearest code at every corner (`search_error_mv` 0), so the
-error is the rounding share plus the spread of the three levels, which stays within a few tens of
-microvolts. The largest part before this split was the amplifier's bias line: clamped to `vdd` in
-power-down and slewed back on 1 uA, it settled 3 us after `pd` fell and corrupted the first
-decisions, so the search kept a code two steps away at tt. It now takes 4 uA into four diode units.
+error is the rounding share plus the spread of the three levels, which stays within about 0.05 mV
+(0.088 to 0.140 mV at ff_hot). The largest part before this split was the amplifier's bias line:
+clamped to `vdd` in power-down and slewed back on 1 uA, it settled 3 us after `pd` fell and
+corrupted the first decisions, so the search kept a code two steps away at tt. It now takes 4 uA
+into four diode units.
 
 ## Layout
 
