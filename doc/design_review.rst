@@ -107,9 +107,11 @@ circuit; the last column names what covers it now.
    * - 11
      - Operating points at ss_cold fall back to a transient solution.
      - high
-     - The bias block's start-up and its sense, which folded between 1.08 and 1.24 V of supply at
-       ss_cold; see the failure log.
-     - every bench at ss_cold; signoff's notes
+     - The bias's cascode-gate diode at half width (its start-up folded between 1.08 and 1.22 V
+       of supply at ss_cold), long resistors as single bars, the bias's power-down clamps at l=1.
+       Some points of four benches still fall back at ss_cold (listed as pending, with three
+       attempts in ``doc/attempts/operating_point.md``).
+     - every bench at every corner; signoff's notes
    * - 12
      - Gain grows with the number of units because ``vcas`` does not track the units' current.
      - high
@@ -138,7 +140,8 @@ circuit; the last column names what covers it now.
        1.35 pC through the PI loop's slow mode.
      - high
      - A hold amplifier keeps ``in`` at ``ref`` through S_hold in calibration; ``cal`` is high from
-       the controller's reset; a park cycle resets node 1 before the close; ten settle cycles.
+       the controller's reset; a park cycle resets node 1 before the close; ten settle cycles. The
+       hold loop's margin is still under 60 degrees (pending, ``doc/attempts/hold_margin.md``).
      - ``wake`` bench: rows ``close_error`` (at most 10 mV), ``ready_margin``, ``wake_time`` and
        their mismatch rows; ``margins`` bench, row ``hold_margin``
    * - 16, 22
@@ -205,3 +208,9 @@ Changes made while building
   by the first-stage gain. Covered by the ``comparator`` bench.
 * The rounding cell lowers the trial level by half a step (it steers one unit to the negative
   output) because the search keeps a bit when the comparator asks for more code.
+* The amplifier's bias line takes 4 uA into four diode units instead of 1 uA into one. Clamped to
+  ``vdd`` in power-down, the 1 uA line settled 3 us after ``pd`` fell, after the first decisions
+  of the search. Covered by the ``wake`` bench (``search_error_mv``).
+* The second stage runs at 80 uA instead of 40 uA, so the main loop keeps 55 degrees at gain 1,
+  full scale, ss_cold, now that the operating points there converge. The quiescent current rises
+  to about 115 uA at tt, within the 160 uA limit. Covered by the ``loop`` and ``supply`` benches.
