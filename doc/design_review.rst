@@ -102,7 +102,7 @@ circuit; the last column names what covers it now.
      - Units at 32 times the step with a fixed divider at each summing node; the unit line is a
        diode of about 2.5 uA driven inside the DAC's reference loop, which senses eight replica
        units on 510 kOhm; no nanoampere line is clamped to a rail in power-down.
-     - ``dac_wake`` bench and row (at most 1 us); ``margins`` bench, row ``dac_loop_margin``
+     - ``dac_wake`` bench and row (at most 1 us); ``dac_loop`` bench, row ``dac_loop_margin``
        (at least 60 degrees); ``tests/test_trim_dac.sh``
    * - 11
      - Operating points at ss_cold fall back to a transient solution.
@@ -117,7 +117,7 @@ circuit; the last column names what covers it now.
      - high
      - ``vcas`` from a replica unit and cascode on ``gate`` held at ``ref`` by a two-stage servo in
        ``cascode_bias``.
-     - ``gain`` bench at every corner (row ``gain_accuracy``); ``margins`` bench, row
+     - ``gain`` bench at every corner (row ``gain_accuracy``); ``vcas_loop`` bench, row
        ``vcas_margin``
    * - 13, 21
      - The slew boost fails under mismatch, and its idle current differs between calibration and
@@ -143,7 +143,7 @@ circuit; the last column names what covers it now.
        the controller's reset; a park cycle resets node 1 before the close; ten settle cycles. The
        hold loop's margin is still under 60 degrees (pending, ``doc/attempts/hold_margin.md``).
      - ``wake`` bench: rows ``close_error`` (at most 10 mV), ``ready_margin``, ``wake_time`` and
-       their mismatch rows; ``margins`` bench, row ``hold_margin``
+       their mismatch rows; ``hold_loop`` bench, row ``hold_margin``
    * - 16, 22
      - Comparator noise is 81 to 124 uV against 60 uV.
      - medium

@@ -61,17 +61,23 @@ XMpf drive force sf sf sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 
 * mirror load
 XMnl nl nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMno drive nl vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* dominant pole of the reference loop, 0.35 pF
-XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=13 l=13
+* dominant pole of the reference loop, 0.6 pF: 60 degrees at the cold corners
+XCd drive vss sky130_fd_pr__cap_mim_m3_1 w=17 l=17
 * Hold the drive node on ref in power-down: it then starts 0.3 V closer to the sinks' threshold.
 XMdoff drive pdx ref vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* line buffer: three sinks for the line diode and one for the cascode diode, degenerated to keep the loop gain low
+* line buffer: three sinks for the line diode, degenerated to keep the loop gain low
 XMb1 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb2 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMb3 line drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMbc vcas drive nb vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XRb nb vss vss sky130_fd_pr__res_high_po w=0.35 l=42
+* cascode diode's sink, 1 uA mirrored from the bias input
+* It stays outside the reference loop: fed from drive, it gave the loop a second path that kept
+* gmin stepping from reaching the operating point at ss_cold.
+XMvp1 vcs ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvp2 vcs ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMvd vcs vcs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMbc vcas vcs vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * line diode, about 2.5 uA: its gm sets the line pole near 5 MHz
 XMld line line vdd vdd sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 XMlu line pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

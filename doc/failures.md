@@ -49,12 +49,12 @@ output during the search.
 16 times the current alone would not have woken them in time either. Fix: 66 units of about 73 nA
 run at 32 times the step, each summing node feeds a divider of 32 legs of which one delivers, and
 the unit line is a diode of about 2.5 uA driven from a reference loop that senses eight replica
-units on 510 kOhm. `dac_wake` reads 0.60 to 0.97 us at four corners.
+units on 510 kOhm.
 
 **DAC reference loop starved at ss.** The reference amplifier's tail had only 15 to 60 mV across
 it at 1.62 V, because narrow PMOS have a high threshold there and 200 kOhm of degeneration used
 the rest. Fix: a pair of W/L 4 and 150 kOhm, which took `dac_wake` at ss_cold from 1.31 to
-1.12 us. The row is still missed there (open, on the pending list).
+1.12 us. The row is still missed at ss_cold and ss_hot (open, `doc/attempts/dac_wake.md`).
 
 **Apparent DAC settling tail.** Trapezoidal ringing on the 0 V meter currents alternated by
 20 nA from sample to sample. Fix: gear integration in the DAC's decks.
@@ -147,7 +147,9 @@ start-up held vpg low and the PMOS cascodes copied their gate diode 1:1, so the 
 the ten-bar cascode-gate resistors, the bias core resistor and the trim DAC's reference and
 degeneration resistors, which held the lines off until the last steps; each is one bar now. The
 bias's short power-down clamps leaked enough at the hot corners to hold a start-up state at low
-supply; they are l=1. Some points of the `offset`, `comparator`, `noise` and `vcas_loop` benches
+supply; they are l=1. The trim DAC's cascode diode was fed from its reference loop's drive node,
+a second path through that loop; it has a sink of its own now, and the loop's dominant pole went
+to 0.6 pF to keep its margin. Some calibration-mode points of the `noise` and `hold_loop` benches
 still fall back at ss_cold (open, `doc/attempts/operating_point.md`).
 
 **Operating point restarts the controller.** An operating point after the wake transient starts
@@ -157,7 +159,7 @@ for the three operating points.
 
 **Loop break at a pair's drain.** Tian's method broken at one drain of a differential pair read a
 loop gain near 1, because half the signal returns through the other side of the pair and the tail,
-around the break. Fix: the hold loop is broken at its input device's gate; the `margins` bench
+around the break. Fix: the hold loop is broken at its input device's gate; `benches/margins.py`
 broken at M1's gate reproduces the `loop` bench's margins (62.7 and 74.4 degrees at tt).
 
 **Vectors lost between analyses.** In an ngspice control block a vector made by `let` belongs to

@@ -1,9 +1,9 @@
-# Trim DAC wake and reference loop at the slow and cold corners
+# Trim DAC wake at the slow corners
 
 The `dac_wake` row holds the DAC's full-scale output within 1% of its final value 1 us after `pd`
 falls, and the `dac_loop_margin` row holds the reference loop's phase margin at 60 degrees. Both
-are met at tt, ss_hot and ff_hot; `dac_wake` is missed at ss_cold, and `dac_loop_margin` at
-ss_cold and ff_cold. Figures are on the schematic.
+are met at tt, ff_cold and ff_hot for the wake, and at every corner for the margin since
+attempt 4; `dac_wake` is missed at ss_cold and ss_hot. Figures are on the schematic.
 
 ## Attempt 1: the buffered line
 
@@ -23,8 +23,15 @@ A wider pair, another sink degeneration and a smaller dominant-pole capacitor we
 and a faster loop fell below 60 degrees (all variants by hand with `signoff sim`, not kept). With
 the real bias the reference loop reads 56.6 degrees at ss_cold and 57.1 at ff_cold.
 
+## Attempt 4: the cascode diode outside the loop
+
+With the cascode diode's sink taken out of the reference loop (for the operating point at
+ss_cold), the loop's margin fell to 49.9 degrees at ss_cold and 49.2 at ff_cold. A 0.6 pF
+dominant-pole capacitor in place of 0.35 pF restores 63.9 to 81.7 degrees at every corner, so
+`dac_loop_margin` is met, and the wake grows to 1.18 us at ss_cold and 1.27 us at ss_hot.
+
 ## Best figure
 
-`dac_wake` 1.11 us at ss_cold (0.60 to 0.96 us elsewhere); `dac_loop_margin` 56.6 degrees at
-ss_cold. The search starts 2 us after `pd` falls, so the controller's timing holds with the
+`dac_wake` 1.18 us at ss_cold and 1.27 us at ss_hot (0.74 to 0.96 us elsewhere), with the loop's
+margin met. The search starts 2 us after `pd` falls, so the controller's timing holds with the
 slower DAC, and the `wake` bench finds the nearest code at ss_cold.

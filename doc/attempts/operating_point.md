@@ -32,10 +32,19 @@ source, so each point starts from its neighbour, cut the failures from three cod
 points of 64 but did not remove them, and an operating point after `alter` restarts from zero in
 ngspice, so neither was kept.
 
+## Attempt 4: the DAC's cascode diode outside its reference loop
+
+The remaining failures converged when the trim DAC's cascode gate was held by an ideal source,
+and a transient run from the fallback state settled back to the true operating point, so there
+was no second stable state, only a homotopy that the loop defeated. The cascode diode's sink was
+driven from the reference loop's drive node, a second path through the loop. It now has a 1 uA
+sink of its own, mirrored from the DAC's bias input, and the reference loop's dominant-pole
+capacitor went from 0.35 to 0.6 pF to keep 60 degrees. `offset`, `comparator` and `vcas_loop`
+then converge at ss_cold.
+
 ## Best figure
 
-At tt, ss_hot, ff_cold and ff_hot no bench falls back. At ss_cold `wake`, `function`, `gain`,
-`loop`, `compliance`, `bandwidth`, `step`, `supply`, `startup` and `dac_wake` converge; `offset`
-(codes 0 and 16), `comparator`, `noise` and `margins` fall back at some points, so their ss_cold
-figures are not true ones. The next step is to find the remaining fold node by node, as was done
-for the bias, with a supply sweep of the amplifier and the DAC together at -40 C.
+At tt, ss_hot, ff_cold and ff_hot no bench falls back. At ss_cold every bench converges except
+`noise` (some of its calibration-mode points) and `hold_loop` (calibration, no input), whose ss_cold
+figures are therefore not true ones. With either the DAC or the cascode bias replaced by ideal
+sources the `hold_loop` point converges, so the next step is the same search in calibration mode.
