@@ -264,10 +264,15 @@ def settle_command(arguments):
         times, (values, errors) = columns(rows, 2)
     else:
         times, (values,) = columns(rows, 1)
+    if arguments.final_files and len(arguments.final_files) != len(arguments.steps):
+        raise MeasureError("give one final file for each step")
     worst = None
     figures = []
     for number, (step, stop) in enumerate(arguments.steps, 1):
-        final = average(times, values, stop - arguments.final_share * (stop - step), stop)
+        if arguments.final_files:
+            final = final_value(locate(arguments.final_files[number - 1]))
+        else:
+            final = average(times, values, stop - arguments.final_share * (stop - step), stop)
         settled = last_exit(times, values, step, stop, final, arguments.band) - step
         peak = overshoot(times, values, step, stop, final)
         report = f"step at {step * 1e6:.2f} us: final {final:.4g}, settled in {settled * 1e6:.3f} us, overshoot {peak * 100:.2f}%"
@@ -370,6 +375,7 @@ def main(argv=None):
     settle.add_argument("steps", nargs="+", type=window, help="step time and end of its level, as t0,t1")
     settle.add_argument("--band", type=float, default=0.01)
     settle.add_argument("--final-share", type=float, default=0.1)
+    settle.add_argument("--final-files", nargs="+", help="static value of each step, from an operating point")
     settle.add_argument("--input-error", action="store_true",
                         help="the file's second vector is the input-node error v(in) - v(ref)")
     settle.set_defaults(run=settle_command)

@@ -2,7 +2,7 @@
 
 .include spice/vga_core.spice
 
-.param code=32
+.param code=32 ipd=80u gsel=1
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -12,7 +12,7 @@ Vpdc vpdc 0 {vpdc}
 Vterm vterm 0 {vterm}
 
 * photodiode: gain 1 steps, then gain 8 steps from 20 us
-Ipd vpdc in pwl(0 8u 5u 8u 5.1u 80u 10u 80u 10.1u 0 15u 0 15.1u 80u 20u 80u 20.1u 1u
+Ipd vpdc in dc {ipd} pwl(0 8u 5u 8u 5.1u 80u 10u 80u 10.1u 0 15u 0 15.1u 80u 20u 80u 20.1u 1u
 + 25u 1u 25.1u 10u 30u 10u 30.1u 0 35u 0 35.1u 10u)
 Rshunt in vpdc 1meg
 Cpd in vpdc 5p
@@ -43,11 +43,11 @@ Vt1s t1s 0 {floor(code/2) - 2*floor(code/4) > 0.5 ? vdd : 0}
 Rt1 t1s t1 1k
 Vt0s t0s 0 {floor(code/1) - 2*floor(code/2) > 0.5 ? vdd : 0}
 Rt0 t0s t0 1k
-Vs3s s3s 0 pwl(0 0 20u 0 20.002u {vdd})
+Vs3s s3s 0 dc {gsel > 7 ? vdd : 0} pwl(0 0 20u 0 20.002u {vdd})
 Rs3 s3s s3 1k
-Vs2s s2s 0 pwl(0 0 20u 0 20.002u {vdd})
+Vs2s s2s 0 dc {gsel > 3 ? vdd : 0} pwl(0 0 20u 0 20.002u {vdd})
 Rs2 s2s s2 1k
-Vs1s s1s 0 pwl(0 0 20u 0 20.002u {vdd})
+Vs1s s1s 0 dc {gsel > 1 ? vdd : 0} pwl(0 0 20u 0 20.002u {vdd})
 Rs1 s1s s1 1k
 Vs0s s0s 0 {vdd}
 Rs0 s0s s0 1k
@@ -62,5 +62,21 @@ let output = -i(vmeas)
 let error = v(in) - v(ref)
 wrdata step.txt output error
 echo "step run written"
+
+* Solve the static output of each measured level, so settling is read against its final
+* value rather than the end of a level that the loop's slow mode still moves.
+alterparam ipd = 80e-6
+alterparam gsel = 1
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain1.txt static_output
+alterparam ipd = 10e-6
+alterparam gsel = 8
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain8.txt static_output
+echo "step static levels written"
 .endc
 .end

@@ -348,3 +348,31 @@ def test_settle_fails_on_garbled_file(tmp_path):
     with open(path, "w") as handle:
         handle.write("0 1\n1e-6 one\n2e-6 1\n")
     assert measure.main(["settle", path, "1e-6,2e-6"]) == 1
+
+
+# Settling against static values
+
+def test_settle_against_final_files_in_either_order(tmp_path, capsys):
+    # an exponential toward 10 from 1, read against a static 10.2: the band opens later
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    low, high = os.path.join(tmp_path, "low.txt"), os.path.join(tmp_path, "high.txt")
+    write_final(low, 10.0)
+    write_final(high, 10.2)
+    assert measure.main(["settle", path, "2e-6,40e-6", "--final-files", low]) == 0
+    near = float(capsys.readouterr().out.split("settle_us = ")[1].split()[0])
+    assert near == pytest.approx(math.log(9.0 / 0.1), rel=0.02)
+    assert measure.main(["settle", path, "2e-6,40e-6", "--final-files", high]) == 0
+    far = float(capsys.readouterr().out.split("settle_us = ")[1].split()[0])
+    # 10.2 +- 1% never holds the value at 10, so the last exit is the end of the level
+    assert far == pytest.approx(38.0, abs=0.01)
+
+
+def test_settle_needs_one_final_file_a_step(tmp_path):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    final = os.path.join(tmp_path, "final.txt")
+    write_final(final, 10.0)
+    assert measure.main(["settle", path, "2e-6,20e-6", "20e-6,40e-6", "--final-files", final]) == 1
+    assert measure.main(["settle", path, "2e-6,40e-6", "--final-files",
+                         os.path.join(tmp_path, "none.txt")]) == 1

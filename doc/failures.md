@@ -75,6 +75,13 @@ settled 2.6 us after `ready` at tt. Fix: a hold amplifier keeps `in` at `ref` th
 calibration, and `cal` is high from the controller's reset, so the close moves only the two
 amplifiers' offset difference (`close_error_mv` 0.2 to 5.7 mV).
 
+**Settling read against an unsettled level (open).** The `step` bench took each level's final
+value from the last 0.5 us of a 5 us level, while the PI loop's slow mode still moved the output
+by 0.1 to 0.2% a microsecond there, so it read 1.8 us at ss_cold. Fix of the bench: the final
+value of each level now comes from an operating point at that level. Against it the settling is
+3.6 us at ss_cold and 3.0 us at tt (`signoff sim signoff/vga.toml step`), over the 3 us row,
+which stays on the pending list.
+
 **Hold loop margin (open).** The hold loop reads 45 to 54 degrees against 60 at no input and at
 full scale, because one zero cannot serve M1's 130:1 span of transconductance without slowing the
 close; three attempts are recorded in `doc/attempts/hold_margin.md`.
