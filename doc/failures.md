@@ -82,6 +82,13 @@ value of each level now comes from an operating point at that level. Against it 
 3.6 us at ss_cold and 3.0 us at tt (`signoff sim signoff/vga.toml step`), over the 3 us row,
 which stays on the pending list.
 
+**Function bench windows (open).** The `function` bench averages the last microsecond of 3 us
+levels, and at ss_cold the output still moves by about 0.1% a microsecond there: the 80 uA level
+at gain 1 reads 79.6 uA against a static 80.2 uA (a run of the bench by hand with its waveform
+written out). Its gain error can therefore be off by up to about 0.8%; the `gain` bench, from
+operating points, gives the true gain. The bench needs the static levels that `wake` takes, with
+the controller's code held.
+
 **Hold loop margin (open).** The hold loop reads 45 to 54 degrees against 60 at no input and at
 full scale, because one zero cannot serve M1's 130:1 span of transconductance without slowing the
 close; three attempts are recorded in `doc/attempts/hold_margin.md`.
