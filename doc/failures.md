@@ -79,8 +79,9 @@ amplifiers' offset difference (`close_error_mv` 0.2 to 5.7 mV).
 value from the last 0.5 us of a 5 us level, while the PI loop's slow mode still moved the output
 by 0.1 to 0.2% a microsecond there, so it read 1.8 us at ss_cold. Fix of the bench: the final
 value of each level now comes from an operating point at that level. Against it the settling is
-3.6 us at ss_cold and 3.0 us at tt (`signoff sim signoff/vga.toml step`), over the 3 us row,
-which stays on the pending list.
+3.0 us at tt and 3.6 us at ss_cold, and at ss_hot the output is not within 1% by the end of the
+5 us level (`signoff run signoff/vga.toml` in a clean clone), over the 3 us row, which stays on
+the pending list.
 
 **Function bench windows (open).** The `function` bench averages the last microsecond of 3 us
 levels, and at ss_cold the output still moves by about 0.1% a microsecond there: the 80 uA level
