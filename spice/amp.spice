@@ -204,8 +204,7 @@ XMxu gate xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=
 
 * Slew assist on the Miller node. A large step leaves Cc short of the gate's new level, and Cc
 * then charges through Rz alone with a 1.6 us time constant, holding in off ref for several us.
-* Past the boost threshold each side moves charge straight into Cc, twenty times its excess current
-* but at most a quarter of the input current, since a strong assist makes the slow low-current loop ring.
+* Past the boost threshold each side moves charge straight into Cc, twenty times its excess current.
 * A bleed of a few nA on each mirror holds the assist off at balance, where the excess diodes still
 * leak tens of pA at 125 C, and any standing current on ntop would flow into node 1 in run only.
 * The copies match the excess diodes' size, since the kit's models are binned by width.
@@ -218,9 +217,7 @@ XMzk2 zd2 zb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * sink from ntop on a rising step
 XMzp2 zd2 xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMzd2 zd2 zd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMzs2 nzs zd2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* limit in series on the ntop side, one finger of M1 on gate: a quarter of the input current
-XMzr2 ntop gate nzs vss sky130_fd_pr__nfet_01v8 w=9 l=1.5 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMzs2 ntop zd2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 
 * source into ntop on a falling step, four times the copy in the middle mirror
 XMzp1 zd1 xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -230,7 +227,9 @@ XMzq1 zm1 zm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 * bleed on the PMOS mirror too, or its gate creeps back up for microseconds after a falling step
 XMzc zm1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMzo1 nzl zm1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* limit, a 1/36 replica of M1 mirrored up nine times: a quarter of the input current
+* Limit the source to a quarter of the input current, a 1/36 replica of M1 mirrored up nine times,
+* or after a fall to 1 uA it drives the slow loop into a 50% overshoot. The sink has no such limit,
+* since one would close a positive loop through the second stage and gate.
 XMzr1 nzr gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMzrd nzr nzr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMzl ntop nzr nzl vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
