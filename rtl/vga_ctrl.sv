@@ -4,8 +4,8 @@
 
 module vga_ctrl #(
   parameter int SYNC_CYCLES = 2,
-  parameter int WAIT_CYCLES = 2,
-  parameter int SETTLE_CYCLES = 10,
+  parameter int WAIT_CYCLES = 4,
+  parameter int SETTLE_CYCLES = 8,
   parameter bit CMP_KEEP_LEVEL = 1'b1
 ) (
   input  logic       clk,

@@ -76,7 +76,7 @@ for entry in "${cases[@]}"; do
       "reset_seg_code 0 0" \
       "ready_us 13.45 0.05" \
       "reset_cal_level 1 0" \
-      "cal_release_cycles 16.9 0.05" \
+      "cal_release_cycles 18.9 0.05" \
       "search_cycles 13 0.05" \
       "rounding_cycles 13 0.05" \
       "crst_high_ns 1750 10" \

@@ -73,15 +73,15 @@ netlist (capacitance only).
 
 `cal` is high from the controller's reset, so the hold amplifier brings `in` to `ref` while the
 synchroniser and the wait run. Each bit of the search takes two cycles, the comparator reset in
-the first half cycle. A park cycle resets node 1 once more, `cal` falls, and `ready` rises ten
+the first half cycle. A park cycle resets node 1 once more, `cal` falls, and `ready` rises eight
 cycles later.
 
 | Phase | Cycles at 2 MHz | Time |
 |---|---|---|
 | Reset synchroniser after `pd` falls | 2 | 1.0 us |
-| Wait for bias, DAC and hold loop | 2 | 1.0 us |
+| Wait for bias, DAC and hold loop | 4 | 2.0 us |
 | Search, two cycles a bit | 12 | 6.0 us |
-| Park, then settle to `ready` | 1 + 10 | 5.5 us |
+| Park, then settle to `ready` | 1 + 8 | 4.5 us |
 | Total | 27 | 13.5 us |
 
 ## Results

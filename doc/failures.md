@@ -75,20 +75,48 @@ settled 2.6 us after `ready` at tt. Fix: a hold amplifier keeps `in` at `ref` th
 calibration, and `cal` is high from the controller's reset, so the close moves only the two
 amplifiers' offset difference (`close_error_mv` 0.2 to 5.7 mV).
 
-**Settling read against an unsettled level (open).** The `step` bench took each level's final
-value from the last 0.5 us of a 5 us level, while the PI loop's slow mode still moved the output
-by 0.1 to 0.2% a microsecond there, so it read 1.8 us at ss_cold. Fix of the bench: the final
-value of each level now comes from an operating point at that level. Against it the settling is
-3.0 us at tt and 3.6 us at ss_cold, and at ss_hot the output is not within 1% by the end of the
-5 us level (`signoff run signoff/vga.toml` in a clean clone), over the 3 us row, which stays on
-the pending list.
+**Settling read against an unsettled level.** The `step` bench took each level's final value
+from the last 0.5 us of a 5 us level, while the PI loop's slow mode still moved the output by 0.1
+to 0.2% a microsecond there, so it read 1.8 us at ss_cold. Fix of the bench: the final value of
+each level now comes from an operating point at that level. Against it the settling was 3.0 us at
+tt and 3.6 us at ss_cold, and at ss_hot the output was not within 1% by the end of the 5 us level.
 
-**Function bench windows (open).** The `function` bench averages the last microsecond of 3 us
-levels, and at ss_cold the output still moves by about 0.1% a microsecond there: the 80 uA level
-at gain 1 reads 79.6 uA against a static 80.2 uA (a run of the bench by hand with its waveform
-written out). Its gain error can therefore be off by up to about 0.8%; the `gain` bench, from
-operating points, gives the true gain. The bench needs the static levels that `wake` takes, with
-the controller's code held.
+**Slow tail after a large step.** A step that moves the gate by 0.1 to 0.4 V leaves Cc short of
+the new level, because the gate moved through the proportional path and the slew boost. Cc then
+charges only through Rz, with a time constant of Rz Cc (1.6 us at tt, about 2.6 us at ss_cold),
+and `in` stays 30 to 200 mV off `ref` for microseconds, where the units' drain voltage differs
+from M1's and the output reads 1 to 2% low. A boost into the first stage's tail cannot help, since
+it raises gm_a1 Rz and the integrator alike. Fix: a slew assist moves charge straight into Cc at
+ntop, twenty times the boost's excess current, in the same sense as the first stage. `step_settling`
+went from 3.0 to 0.8 us at tt and to 1.8 us at ss_hot (`signoff sim` at each corner, by hand).
+
+**Assist copies of another width.** The first copies of the excess current were 8 um wide against
+the 1 um excess diodes and carried 3 times the excess, not 8 times, since the kit's models are
+binned by width. Fix: copies of the excess diodes' own size.
+
+**Assist ringing at low current.** Unlimited, the assist drove the slow 1 uA loop after a fall from
+20 uA at gain 8 into a 50% overshoot (the `function` bench at ss_cold, waveform written out by
+hand). Fix: the source side is limited to a quarter of the input current by a replica of M1. The
+same limit on the sink side closed a positive loop from ntop through node 1, the second stage and
+gate, and the operating points of eight benches fell back to transient ones at ss_cold, so the
+sink has no limit.
+
+**First decision before the wake had settled.** After the amplifier gained its slew assist the
+mismatch run drew new samples, and in one of them (tt sample 2) the search kept code 31 where 32
+was nearest: the first decision, taken 2 us after `pd` fell with 0.21 mV of overdrive, went the
+wrong way, and `cal_error_noiseless_mismatch` read 0.47 mV against 0.42. With a wait of four cycles
+in place of two the same sample finds code 32 (0.07 mV). The settle count went from ten cycles to
+eight, since the assist settles the loop close sooner, so `ready` still rises 13.5 us after `pd`
+falls, at least 2.5 us after the output has settled (`signoff sim` of `wake` at tt with 20 samples,
+by hand).
+
+**Function bench windows.** The `function` bench averaged the last microsecond of 3 us levels,
+and at ss_cold the output still moved by about 0.1% a microsecond there: the 80 uA level at gain 1
+read 79.6 uA against a static 80.2 uA (a run of the bench by hand with its waveform written out),
+so its gain error could be off by up to about 0.8%. Fix of the bench: the controller is wired with
+a forcing path on each line, as in `wake`, and after the transient each level is solved as an
+operating point with the found code and the segments that the controller drove at that level.
+The windows' figure is printed as `tran_gain_error_pct` (0.46% at tt against 0.13% static).
 
 **Hold loop margin (open).** The hold loop reads 45 to 54 degrees against 60 at no input and at
 full scale, because one zero cannot serve M1's 130:1 span of transconductance without slowing the
