@@ -135,14 +135,14 @@ XMazp ninv azonb ninv1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 * hold the inverter output high outside calibration
 XMi1u ninv1 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* inverter input keeper, 6 to 22 pA to vss
-* Between resets in calibration only off switches touch the inverter input, so it had no DC path
-* and the operating point at ss_cold fell back to a transient one. The keeper moves the trip point
-* by a few uV at the input.
-* 10 to 28 nA from the bias line: two long devices in series
-XMka1 nka1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMka2 nka ibias nka1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-* wide diode against a narrow stack of three: a ratio near 1/1000
+* inverter input keeper, 6 to 23 pA to vss
+* Between resets in calibration only off switches touch the inverter input (1e-19 S at ss_cold),
+* and the operating point there fell back to a transient one. The keeper gives the node a DC path
+* and moves the trip point by a few uV at the amplifier's input.
+* 13 to 23 nA from the bias line, two long devices in series; w=0.5, since a w=0.42 l=20 pfet stops ngspice at ss
+XMka1 nka1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMka2 nka ibias nka1 vdd sky130_fd_pr__pfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wide diode against a stack of three long devices: a ratio near 1/1000
 XMkd nka nka vss vss sky130_fd_pr__nfet_01v8 w=168 l=0.5 nf=8 ad=24.36 as=30.45 pd=170.32 ps=212.9
 XMkk1 ninv nka nkk1 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMkk2 nkk1 nka nkk2 vss sky130_fd_pr__nfet_01v8 w=1 l=20 ad=0.29 as=0.29 pd=2.58 ps=2.58
