@@ -17,7 +17,8 @@ line at 0.75 V, because the sense pull-up (gate on the NMOS line) was too weak c
 pull-up's gate goes to vss, a fixed load of 0.35 to 1 uA against twice the core current.
 
 **Model bin error.** A pfet of w=0.42 l=20 stops ngspice at the ss corner ("Pclm is not positive").
-Fix: w=0.5 l=20 wherever a long narrow PMOS is needed.
+Fix: w=0.5 l=20 wherever a long narrow PMOS is needed. An nfet of w=0.42 l=20 used as the amplifier's
+keeper gave NaN in every node of the operating point at ss_cold; the keeper uses w=1 l=20.
 
 ## Cascode bias
 
@@ -145,6 +146,14 @@ outside calibration) and the Miller branch in power-down had no DC path, which m
 points harder to find. Fix: the auto-zero switch stays closed outside calibration, and S_cc stays
 closed in power-down.
 
+**Comparator input with no DC path in calibration.** Between resets the auto-zeroed inverter's
+input touches only its coupling capacitor and the open auto-zero switches (about 1e-19 S at
+ss_cold), so calibration-mode operating points of the `hold_loop` and `noise` benches fell back to a
+transient one at ss_cold. Fix: a keeper sinks 6 to 23 pA from that node, a thousandth of a 13 to
+23 nA copy of the bias line. It moves the comparator's flip point by one bisection step (about
+2 uV) at ff_cold, ff_hot and ss_hot, and ff_cold now reads 0.0459 mV against 0.05
+(`signoff sim`, `comparator` bench). See `doc/attempts/operating_point.md`.
+
 ## Benches
 
 **Compliance sweep at ss_cold.** The DC sweep of the output at gain 1 and 80 uA found no operating
@@ -164,8 +173,8 @@ degeneration resistors, which held the lines off until the last steps; each is o
 bias's short power-down clamps leaked enough at the hot corners to hold a start-up state at low
 supply; they are l=1. The trim DAC's cascode diode was fed from its reference loop's drive node,
 a second path through that loop; it has a sink of its own now, and the loop's dominant pole went
-to 0.6 pF to keep its margin. Some calibration-mode points of the `noise` and `hold_loop` benches
-still fall back at ss_cold (open, `doc/attempts/operating_point.md`).
+to 0.6 pF to keep its margin. The last calibration-mode points of the `noise` and `hold_loop` benches
+converged once the comparator inverter's input had a DC path (see the amplifier's notes).
 
 **Operating point restarts the controller.** An operating point after the wake transient starts
 the cosimulated controller from its reset, so its outputs all read 0. Fix: the `wake` bench wires
