@@ -97,6 +97,7 @@ not move. `hold_loop` and `noise` also converge at tt, ss_hot and ff_cold, and `
 
 None of the runs below falls back. At ss_cold `hold_loop`, `noise`, `comparator`, `offset`,
 `gain`, `loop`, `startup`, `vcas_loop`, `dac_loop`, `wake`, `dac_wake`, `bandwidth`, `supply` and
-`compliance` converge, at ff_hot the nine benches of the table do, and at tt, ss_hot and ff_cold
-`comparator`, `hold_loop` and `noise` do. `function` and `step` were not rerun after attempt 5. The hold loop's figures are now true ones, and its row is still missed (44.9
+`compliance`, `function` (1.02%) and `step` (3.61 us, its row still missed) converge, at ff_hot the
+nine benches of the table do, and at tt, ss_hot and ff_cold `comparator`, `hold_loop` and `noise`
+do. `function` and `step` were not rerun at the other corners. The hold loop's figures are now true ones, and its row is still missed (44.9
 to 60.0 degrees against 60), which is a margin fault of its own.
