@@ -276,14 +276,14 @@ def settle_command(arguments):
         settled = last_exit(times, values, step, stop, final, arguments.band) - step
         peak = overshoot(times, values, step, stop, final)
         report = f"step at {step * 1e6:.2f} us: final {final:.4g}, settled in {settled * 1e6:.3f} us, overshoot {peak * 100:.2f}%"
-        figures.append(f"step{number}_overshoot_pct = {peak * 100:.4f}")
+        figures.append(f"{arguments.step_prefix}{number}_overshoot_pct = {peak * 100:.4f}")
         if arguments.input_error:
             excursion = peak_excursion(times, errors, step, stop)
             report += f", input excursion {excursion * 1e3:.2f} mV"
-            figures.append(f"step{number}_excursion_mv = {excursion * 1e3:.4f}")
+            figures.append(f"{arguments.step_prefix}{number}_excursion_mv = {excursion * 1e3:.4f}")
         print(report, file=sys.stderr)
         worst = settled if worst is None else max(worst, settled)
-    print(f"settle_us = {worst * 1e6:.4f}")
+    print(f"{arguments.figure} = {worst * 1e6:.4f}")
     for figure in figures:
         print(figure)
 
@@ -361,6 +361,12 @@ def window(text):
     return start, stop
 
 
+def figure_name(text):
+    if not text.replace("_", "").isalnum() or not text[0].isalpha():
+        raise argparse.ArgumentTypeError(f"not a figure name: {text!r}")
+    return text
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     commands = parser.add_subparsers(dest="command", required=True)
@@ -378,6 +384,8 @@ def main(argv=None):
     settle.add_argument("--final-files", nargs="+", help="static value of each step, from an operating point")
     settle.add_argument("--input-error", action="store_true",
                         help="the file's second vector is the input-node error v(in) - v(ref)")
+    settle.add_argument("--figure", type=figure_name, default="settle_us", help="name of the worst settling time")
+    settle.add_argument("--step-prefix", type=figure_name, default="step", help="name before each step's number")
     settle.set_defaults(run=settle_command)
 
     wake = commands.add_parser("wake", help="wake time, ready margin and input-node errors")

@@ -11,9 +11,9 @@ Rref refs ref 1k
 Vpdc vpdc 0 {vpdc}
 Vterm vterm 0 {vterm}
 
-* photodiode: gain 1 steps, then gain 8 steps from 20 us
+* photodiode: gain 1 steps, then gain 8 steps from 20 us, the last to 10% of full scale
 Ipd vpdc in dc {ipd} pwl(0 8u 5u 8u 5.1u 80u 10u 80u 10.1u 0 15u 0 15.1u 80u 20u 80u 20.1u 1u
-+ 25u 1u 25.1u 10u 30u 10u 30.1u 0 35u 0 35.1u 10u)
++ 25u 1u 25.1u 10u 30u 10u 30.1u 0 35u 0 35.1u 10u 40u 10u 40.1u 0 45u 0 45.1u 1u)
 Rshunt in vpdc 1meg
 Cpd in vpdc 5p
 
@@ -57,7 +57,7 @@ Xcore vdd 0 in ref out pd cal crst rounding t5 t4 t3 t2 t1 t0 s3 s2 s1 s0 cmp ga
 .control
 set num_threads=1
 save i(vmeas) v(in) v(ref)
-tran 5n 40u
+tran 5n 50u
 let output = -i(vmeas)
 let error = v(in) - v(ref)
 wrdata step.txt output error
@@ -77,6 +77,11 @@ reset
 op
 let static_output = -i(vmeas)
 wrdata step_final_gain8.txt static_output
+alterparam ipd = 1e-6
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain8_low.txt static_output
 echo "step static levels written"
 .endc
 .end

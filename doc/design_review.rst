@@ -214,3 +214,17 @@ Changes made while building
 * The second stage runs at 80 uA instead of 40 uA, so the main loop keeps 55 degrees at gain 1,
   full scale, ss_cold, now that the operating points there converge. The quiescent current rises
   to about 115 uA at tt, within the 160 uA limit. Covered by the ``loop`` and ``supply`` benches.
+* A slew assist moves charge straight into Cc at the Miller node, twenty times the slew boost's
+  excess current, in the first stage's sense. After a large light step the gate moves through the
+  proportional path, Cc is left short of the new level and charged only through Rz, and ``in``
+  stayed tens of mV off ``ref`` for several microseconds. The source side is limited to a quarter
+  of the input current so the slow low-current loop does not ring. Covered by the ``step`` bench
+  at every corner and in the mismatch run (``step_settling``, ``step_settling_mismatch``).
+* The controller waits four cycles before the search instead of two, and counts eight settle
+  cycles instead of ten, so ``ready`` still rises 13.5 us after ``pd`` falls. In one mismatch
+  sample the first decision, taken 2 us after ``pd`` fell, went the wrong way with 0.21 mV of
+  overdrive. Covered by the ``wake`` bench (``cal_error_noiseless_mismatch``, ``ready_margin``).
+* A keeper of 6 to 23 pA gives the comparator inverter's input a DC path in calibration, where
+  only off switches touched it and the operating points of the ``noise`` and ``hold_loop`` benches
+  fell back to transient ones at ss_cold. Covered by every bench's operating point at ss_cold
+  and by the ``comparator`` bench.

@@ -219,7 +219,8 @@ XMxu gate xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=
 
 * Slew assist on the Miller node. A large step leaves Cc short of the gate's new level, and Cc
 * then charges through Rz alone with a 1.6 us time constant, holding in off ref for several us.
-* Past the boost threshold each side moves charge straight into Cc, twenty times its excess current.
+* Past the boost threshold each side moves charge straight into Cc, sixteen times its excess current
+* on a rise and twenty times on a fall.
 * A bleed of a few nA on each mirror holds the assist off at balance, where the excess diodes still
 * leak tens of pA at 125 C, and any standing current on ntop would flow into node 1 in run only.
 * The copies match the excess diodes' size, since the kit's models are binned by width.
@@ -232,7 +233,9 @@ XMzk2 zd2 zb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1
 * sink from ntop on a rising step
 XMzp2 zd2 xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMzd2 zd2 zd2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMzs2 ntop zd2 vss vss sky130_fd_pr__nfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* Sixteen times is at most about 8 uA. A stronger sink lets a rise to 1 uA at gain 8 overshoot more,
+* and a wider one leaks over 0.2 nA at 125 C into ntop, which in run only moves the null by 20 uV.
+XMzs2 ntop zd2 vss vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 
 * source into ntop on a falling step, four times the copy in the middle mirror
 XMzp1 zd1 xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -241,13 +244,17 @@ XMzm1 zm1 zd1 vss vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 XMzq1 zm1 zm1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * bleed on the PMOS mirror too, or its gate creeps back up for microseconds after a falling step
 XMzc zm1 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMzo1 nzl zm1 vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
-* Limit the source to a quarter of the input current, a 1/36 replica of M1 mirrored up nine times,
-* or after a fall to 1 uA it drives the slow loop into a 50% overshoot. The sink has no such limit,
-* since one would close a positive loop through the second stage and gate.
-XMzr1 nzr gate vss vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMzo1 ntop zm1 nzl vdd sky130_fd_pr__pfet_01v8 w=10 l=0.5 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* Limit the source to about a quarter of the input current, or after a fall to 1 uA at gain 8 it
+* drives the slow loop into a 50% overshoot. A 1/36 replica of M1, mirrored up nine times, sets the
+* limit. Its 1 um finger falls in another width bin than M1's, so the share is 0.16 to 0.29 over
+* the corners. A sink limit scaled the same way would close a positive loop through node 1, the
+* second stage and gate, so the sink is bounded by its ratio alone.
+XMzl nzl nzr vdd vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
 XMzrd nzr nzr vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMzl ntop nzr nzl vdd sky130_fd_pr__pfet_01v8 w=9 l=1 ad=2.61 as=2.61 pd=18.58 ps=18.58
+XMzr1 nzr gate nzrs vss sky130_fd_pr__nfet_01v8 w=1 l=1.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off outside run, or the replica draws 1/36 of the photocurrent in power-down
+XMzrs nzrs run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * Slew boost of the hold amplifier, the same cell on in and ref, calibration only
 * sense tail, seven units

@@ -376,3 +376,23 @@ def test_settle_needs_one_final_file_a_step(tmp_path):
     assert measure.main(["settle", path, "2e-6,20e-6", "20e-6,40e-6", "--final-files", final]) == 1
     assert measure.main(["settle", path, "2e-6,40e-6", "--final-files",
                          os.path.join(tmp_path, "none.txt")]) == 1
+
+
+def test_settle_named_figures(tmp_path, capsys):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    assert measure.main(["settle", path, "2e-6,40e-6", "--figure", "low_settle_us",
+                         "--step-prefix", "low_step"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert "settle_us" not in printed and "step1_overshoot_pct" not in printed
+    # a 1 to 10 step with a 1 us time constant enters the 1% band of 10 after ln(90) us
+    assert float(printed["low_settle_us"]) == pytest.approx(math.log(90), rel=0.02)
+    assert float(printed["low_step1_overshoot_pct"]) == pytest.approx(0.0, abs=1e-9)
+
+
+@pytest.mark.parametrize("name", ["", "1st", "low settle", "low-settle"])
+def test_settle_refuses_bad_figure_name(tmp_path, name):
+    path = os.path.join(tmp_path, "step.txt")
+    write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
+    with pytest.raises(SystemExit):
+        measure.main(["settle", path, "2e-6,40e-6", "--figure", name])
