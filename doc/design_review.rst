@@ -228,3 +228,50 @@ Changes made while building
   only off switches touched it and the operating points of the ``noise`` and ``hold_loop`` benches
   fell back to transient ones at ss_cold. Covered by every bench's operating point at ss_cold
   and by the ``comparator`` bench.
+
+Review of the slew assist
+-------------------------
+
+The slew assist, the longer wait and the static levels of the ``function`` bench were reviewed by
+a reviewer with no part in them, on the schematic, each case run against the same deck with the
+assist's devices removed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 24
+     - The unlimited sink slows low-current rises at gain 8: none to 1 uA at ss_cold took 2.58 us
+       against 1.35 us without the assist, with a 9.6% second overshoot, and the sink peaked at
+       9 uA for 5 uA of input.
+     - low
+     - The sink's ratio went from twenty to sixteen times the excess current on a device of a
+       fifth of the area. A limit scaled by the gate closes a positive loop (see the failure log),
+       so none is used. The case was added to the ``step`` bench; at tt the output is still not
+       within 1% by the end of its 5 us level, so it stays open.
+     - ``step`` bench, own row ``step_settling_low`` (open, on the pending list)
+   * - 25
+     - The source limit's replica of M1 sat on ``gate`` with no switch, so in power-down it drew a
+       36th of the photocurrent (2.35 uA at ff_hot with 80 uA of light, against 0.18 uA).
+     - low
+     - A switch on ``run`` in series with the replica.
+     - ``supply`` bench (power-down current, reported, no input); the case with light was run
+       by hand only
+   * - 26
+     - The source limit is not a quarter of the input current: the replica's 1 um finger is in
+       another width bin than M1's 9 um fingers, so the share is 0.16 to 0.29 over the corners.
+     - low
+     - Stated as such in the netlist. The limit only has to keep the slow loop from ringing after
+       a fall, which the ``function`` bench's fall to 1 uA at gain 8 shows.
+     - ``function`` bench (``tran_gain_error_pct``, reported)
+
+Points noted without a fault of the change: the ``function`` row now reads static levels, so a
+failure that shows only in the transient would pass it, and the transient's figure is printed
+beside it. The ``wake`` bench releases ``pd`` on a clock edge, so at ss_cold the synchroniser
+takes it one cycle early and ``ready`` comes 13.0 us after release. A fall from 10 to 0.5 uA at
+gain 8 takes about 9 us at ss_cold, with or without the assist, and no row covers falls.

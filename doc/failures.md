@@ -88,8 +88,9 @@ charges only through Rz, with a time constant of Rz Cc (1.6 us at tt, about 2.6 
 and `in` stays 30 to 200 mV off `ref` for microseconds, where the units' drain voltage differs
 from M1's and the output reads 1 to 2% low. A boost into the first stage's tail cannot help, since
 it raises gm_a1 Rz and the integrator alike. Fix: a slew assist moves charge straight into Cc at
-ntop, twenty times the boost's excess current, in the same sense as the first stage. `step_settling`
-went from 3.0 to 0.8 us at tt and to 1.8 us at ss_hot (`signoff sim` at each corner, by hand).
+ntop, sixteen times the boost's excess current on a rise and twenty times on a fall, in the same
+sense as the first stage. `step_settling` went from 3.0 to 1.4 us at tt and to 2.75 us at ss_hot
+(`signoff run signoff/vga.toml`, by hand).
 
 **Assist copies of another width.** The first copies of the excess current were 8 um wide against
 the 1 um excess diodes and carried 3 times the excess, not 8 times, since the kit's models are
@@ -97,10 +98,23 @@ binned by width. Fix: copies of the excess diodes' own size.
 
 **Assist ringing at low current.** Unlimited, the assist drove the slow 1 uA loop after a fall from
 20 uA at gain 8 into a 50% overshoot (the `function` bench at ss_cold, waveform written out by
-hand). Fix: the source side is limited to a quarter of the input current by a replica of M1. The
+hand). Fix: the source side is limited to about a quarter of the input current by a replica of
+M1, switched off outside run so that it draws nothing from the photocurrent in power-down. The
 same limit on the sink side closed a positive loop from ntop through node 1, the second stage and
 gate, and the operating points of eight benches fell back to transient ones at ss_cold, so the
-sink has no limit.
+sink is bounded by its ratio alone.
+
+**Assist leakage into the Miller node.** At ff_hot a 20 um sink on ntop leaked 0.3 nA with its
+gate at 0 V, and in run that current flows into node 1, so the closed-loop null moved by about
+20 uV and `comparator_flip` read 0.052 mV against 0.05. Stacking two devices cut it by only a
+sixth, since most of it scales with width. Fix: a sink of 8 um at l=0.5 with a ratio of sixteen,
+0.046 mV, and the source's limit moved to the supply side, so only the switch's drain touches ntop.
+
+**Rise to 10% at gain 8 (open).** After a rise from no input to 1 uA at gain 8 the loop's slow
+mode, near 2 us at that current, holds `in` a few mV off `ref`, and the photodiode's 5 pF turns
+that slope into a few percent of the output. In `signoff run signoff/vga.toml` the output is not
+within 1% by the end of the 5 us level at tt and ff_hot. Listed as `step_settling_low`, with three
+attempts in `doc/attempts/step_settling_low.md`.
 
 **First decision before the wake had settled.** After the amplifier gained its slew assist the
 mismatch run drew new samples, and in one of them (tt sample 2) the search kept code 31 where 32
