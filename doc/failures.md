@@ -109,6 +109,8 @@ gate at 0 V, and in run that current flows into node 1, so the closed-loop null 
 20 uV and `comparator_flip` read 0.052 mV against 0.05. Stacking two devices cut it by only a
 sixth, since most of it scales with width. Fix: a sink of 8 um at l=0.5 with a ratio of sixteen,
 0.046 mV, and the source's limit moved to the supply side, so only the switch's drain touches ntop.
+At the ff_hot_low_supply crossing (ff, 1.62 V, 125 C) the row still reads 0.056 mV, against 0.038
+before the assist (`make crossings`); that case is listed.
 
 **Rise to 10% at gain 8 (open).** After a rise from no input to 1 uA at gain 8 the loop's slow
 mode, near 2 us at that current, holds `in` a few mV off `ref`, and the photodiode's 5 pF turns
