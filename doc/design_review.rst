@@ -109,8 +109,9 @@ circuit; the last column names what covers it now.
      - high
      - The bias's cascode-gate diode at half width (its start-up folded between 1.08 and 1.22 V
        of supply at ss_cold), long resistors as single bars, the bias's power-down clamps at l=1.
-       Some points of four benches still fall back at ss_cold (listed as pending, with three
-       attempts in ``doc/attempts/operating_point.md``).
+       The DAC's cascode diode got a sink of its own outside the reference loop, and the
+       comparator inverter's input a keeper of a few pA, after which no bench falls back at any
+       corner (five attempts in ``doc/attempts/operating_point.md``).
      - every bench at every corner; signoff's notes
    * - 12
      - Gain grows with the number of units because ``vcas`` does not track the units' current.
@@ -190,8 +191,9 @@ Cases from the second review
    * - 1
      - The controller has no power-on reset, so a supply ramp with pd low can leave it in any
        state, flagged ready with a random trim.
-     - The pin table states that pd must be high until the supply is valid. A whole-circuit bench
-       of that supply ramp is not built yet and is listed as pending.
+     - The pin table states that pd must be high until the supply is valid. The ``power_on`` bench
+       ramps the supply over 10 us with pd high, then releases it, at every corner (own rows
+       ``power_on_wake_time`` and ``power_on_cal_error``).
    * - 2
      - The calibration error row leaves no room for comparator noise.
      - Rows of the project's own hold the noiseless error at 0.42 mV at every corner and in the
