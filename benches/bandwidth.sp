@@ -66,5 +66,16 @@ let peak_db = 20 * log10(vecmax(relative))
 let f3db_mhz = f3db / 1e6
 echo "peak_db = $&peak_db"
 echo "f3db_mhz = $&f3db_mhz"
+
+* Solve the bandwidth at lower inputs of gain 8 for the datasheet's curve.
+foreach level 0.5e-6 1e-6 2e-6 5e-6
+  alterparam ipd = $level
+  reset
+  ac dec 20 1k 1g
+  let transfer = abs(i(vmeas))
+  let relative = transfer / transfer[0]
+  meas ac f3db_level when relative=0.7071068 fall=1
+  echo "curve: input $level A, f3db $&f3db_level Hz"
+end
 .endc
 .end

@@ -78,6 +78,22 @@ foreach g 1 2 4 8
   echo "gain $g: slope $&slope"
 end
 
+* Solve each gain from 1% to full scale for the datasheet's curve; the shunt's current counts as input.
+foreach g 1 2 4 8
+  alterparam gsel = $g
+  foreach share 0.01 0.02 0.05 0.1 0.3 1
+    let level = 80e-6 * $share / $g
+    set level_current = "$&level"
+    alterparam ipd = $level_current
+    reset
+    op
+    let input = $level_current + (v(vpdc) - v(in)) / 1e6
+    let ratio = -i(vmeas) / input
+    echo "curve: gain $g, input $&input A, ratio $&ratio"
+  end
+end
+echo "gain curves written"
+
 * the last slope is gain 8
 let gain8 = $last_slope
 let gain_error_pct = 100 * $worst
