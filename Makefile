@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 include build.mk
 
-.PHONY: all test sim unit layout layout-image crossings clean
+.PHONY: all test sim unit layout layout-image crossings curves clean
 
 # Build the controller library, then run the whole circuit at typical
 all: cosim layout
@@ -39,6 +39,10 @@ layout:
 # Picture of the mirror for the documents
 layout-image: layout
 	$(PYTHON_EXE) layout/mirror_image.py build/layout/mirror.gds doc/mirror_layout.png
+
+# Datasheet curves from the last sign-off run; needs matplotlib
+curves:
+	python3 doc/curves.py --spec build/signoff/vga/spec --corner tt --out doc/curves
 
 # One bench at one corner
 sim: cosim layout
