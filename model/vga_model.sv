@@ -78,14 +78,17 @@ module vga_model #(
     charge_current  = 0.0;
   end
 
-  // M1 in EKV form: gm/I falls from 1/(n Ut) in weak inversion as the inversion coefficient rises
+  // M1 in EKV form, I = Ispec ln^2(1 + exp((Vg - Vt)/(2 n Ut))): gm/I falls from 1/(n Ut) in
+  // weak inversion as the inversion coefficient I/Ispec rises
   function automatic real gm_of(input real current);
-    real inversion;
-    inversion = (current > 0.0 ? current : 0.0) / M1_SPECIFIC_CURRENT_A;
-    return current / (M1_SLOPE_FACTOR * THERMAL_VOLTAGE_V) * 2.0 / (1.0 + $sqrt(1.0 + 4.0 * inversion));
+    real root;
+    root = $sqrt((current > 0.0 ? current : 0.0) / M1_SPECIFIC_CURRENT_A);
+    if (root < 1.0e-6)
+      return current / (M1_SLOPE_FACTOR * THERMAL_VOLTAGE_V);
+    return current / (M1_SLOPE_FACTOR * THERMAL_VOLTAGE_V) * (1.0 - $exp(-root)) / root;
   endfunction
 
-  // gate voltage of the diode-connected M1, the inverse of I = Ispec ln^2(1 + exp((Vg - Vt)/(2 n Ut)))
+  // gate voltage of the diode-connected M1, the inverse of the same form
   function automatic real gate_voltage_of(input real current);
     real root;
     root = $sqrt((current > 1.0e-15 ? current : 1.0e-15) / M1_SPECIFIC_CURRENT_A);
