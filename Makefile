@@ -61,3 +61,34 @@ crossings: cosim layout
 
 clean:
 	rm -rf build
+
+# Records of the real-number model at typical, outside CI
+MODEL_DIR := build/model
+
+.PHONY: model-records model-trim model-gain model-wake
+
+model-records: model-trim model-gain model-wake
+
+# Input-node error against the trim code
+model-trim:
+	@mkdir -p $(MODEL_DIR)
+	@echo "model: trim transfer, codes 0 to 63"
+	iverilog -g2012 -o $(MODEL_DIR)/trim model/trim_tb.sv model/vga_model.sv
+	vvp -n $(MODEL_DIR)/trim +out=$(MODEL_DIR)/trim_transfer.txt > $(MODEL_DIR)/trim.log
+	@grep "^trim:" $(MODEL_DIR)/trim.log
+
+# Gain and closed-loop pole over four decades at each setting
+model-gain:
+	@mkdir -p $(MODEL_DIR)
+	@echo "model: gain over four decades at each setting"
+	iverilog -g2012 -o $(MODEL_DIR)/sweep model/sweep_tb.sv model/vga_model.sv
+	vvp -n $(MODEL_DIR)/sweep +out=$(MODEL_DIR)/gain_sweep.txt > $(MODEL_DIR)/sweep.log
+	@grep "^sweep:" $(MODEL_DIR)/sweep.log
+
+# Wake sequence of the controller and the model over 20 pre-trim offsets
+model-wake:
+	@mkdir -p $(MODEL_DIR)
+	@echo "model: wake over 20 pre-trim offsets"
+	iverilog -g2012 -o $(MODEL_DIR)/wake model/wake_tb.sv model/vga_model.sv rtl/vga_ctrl.sv
+	vvp -n $(MODEL_DIR)/wake +out=$(MODEL_DIR)/wake_offsets.txt > $(MODEL_DIR)/wake.log; \
+	  status=$$?; grep "^wake:" $(MODEL_DIR)/wake.log; exit $$status

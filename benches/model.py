@@ -6,7 +6,8 @@
 The decks under model/ simulate the blocks through $SIGNOFF_HEADER and $SIGNOFF_NETLIST: the
 array's segment ratios with an ideal loop on in (mirror_ratio.sp), M1's drain current against
 its gate (m1_sweep.sp), the amplifier's gain from in to its output (amplifier_gain.sp) and the
-input-node error at forced trim codes (trim_offset.sp). Their figures become the model's
+input-node error at forced trim codes (trim_offset.sp). The comparator's flip error, the hold
+amplifier's offset and the wake times keep the model's typical values. Their figures become the model's
 parameters, which the model's gain bench runs in Icarus. The transistor circuit's gain at
 setting 8 comes from core_gain.sp, and only the comparison uses it.
 """
@@ -190,6 +191,7 @@ def parameters_from(figures, sweep, temperature_c, reference_v):
     """Model parameters from the block figures."""
     slope_factor, specific, threshold = fit_ekv(sweep, temperature_c)
     midband, zero = amplifier_fit(20e3, figures["amplifier_gain_20e3"], 1e6, figures["amplifier_gain_1e6"])
+    hold_midband, _ = amplifier_fit(20e3, figures["hold_gain_20e3"], 1e6, figures["hold_gain_1e6"])
     gm_low = gm_over_current(sweep, LOW_CURRENT_A + SHUNT_CURRENT_A) * (LOW_CURRENT_A + SHUNT_CURRENT_A)
     offset, step = trim_figures(figures["error_0"], figures["error_31"], figures["error_32"], figures["error_63"])
     parameters = {
@@ -199,6 +201,7 @@ def parameters_from(figures, sweep, temperature_c, reference_v):
         "UNIT_RATIO_3": figures["ratio_3"],
         "LOOP_STATIC_ACCURACY": static_accuracy(figures["amplifier_gain_1"], gm_low),
         "AMPLIFIER_MIDBAND_GAIN": midband,
+        "HOLD_MIDBAND_GAIN": hold_midband,
         "M1_SLOPE_FACTOR": slope_factor,
         "M1_SPECIFIC_CURRENT_A": specific,
         "M1_THRESHOLD_V": threshold,
@@ -289,7 +292,8 @@ def main(argv=None):
         figures.update(read_figures(log, [f"ratio_{index}" for index in range(5)]))
         run_deck("m1_sweep", substitutions, folder)
         log = run_deck("amplifier_gain", substitutions, folder)
-        figures.update(read_figures(log, ["amplifier_gain_1", "amplifier_gain_20e3", "amplifier_gain_1e6"]))
+        figures.update(read_figures(log, ["amplifier_gain_1", "amplifier_gain_20e3", "amplifier_gain_1e6",
+                                          "hold_gain_20e3", "hold_gain_1e6"]))
         log = run_deck("trim_offset", substitutions, folder)
         figures.update(read_figures(log, ["error_0", "error_31", "error_32", "error_63"]))
         sweep = read_sweep(sweep_path)
@@ -300,6 +304,7 @@ def main(argv=None):
         ratio_sum = sum(figures[f"ratio_{index}"] for index in range(4))
         print(f"model: segment ratios sum to {ratio_sum:.5f}, all four on {figures['ratio_4']:.5f}", file=sys.stderr)
         print(f"model: amplifier mid band {parameters['AMPLIFIER_MIDBAND_GAIN']:.4f}, zero {zero / 1e3:.1f} kHz, "
+              f"hold amplifier mid band {parameters['HOLD_MIDBAND_GAIN']:.4f}, "
               f"M1 n {parameters['M1_SLOPE_FACTOR']:.3f}, Ispec {parameters['M1_SPECIFIC_CURRENT_A'] * 1e6:.3f} uA",
               file=sys.stderr)
         print(f"model: parameters in {text_path}", file=sys.stderr)

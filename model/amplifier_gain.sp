@@ -1,10 +1,13 @@
 * Amplifier gain from in to its output, loop opened at the array gate
 
+* mode 0 is run, where the main amplifier drives the gate, and 1 is calibration, where the hold
+* amplifier does
+
 .include __HEADER__
 .include __NETLIST__
 .include __ROOT__/spice/vga_core.spice
 
-.param code=32 gsel=8 ipd=10u
+.param code=32 gsel=8 ipd=10u mode=0
 
 * supplies and reference
 Vdd vdd 0 {vdd}
@@ -26,7 +29,7 @@ XCload out 0 sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 * controls through 1 kOhm: run, code and segments from the parameters
 Vpds pds 0 0
 Rpd pds pd 1k
-Vcals cals 0 0
+Vcals cals 0 {mode > 0.5 ? vdd : 0}
 Rcal cals cal 1k
 Vcrsts crsts 0 0
 Rcrst crsts crst 1k
@@ -69,9 +72,17 @@ echo "gate_v = $&gate_dc"
 foreach frequency 1 20e3 1e6
   ac lin 1 $frequency $frequency
   let amplifier = abs(v(gdrv) / (v(in) - v(ref)))
-  let loop = abs(v(gdrv) / v(gate))
   echo "amplifier_gain_$frequency = $&amplifier"
-  echo "loop_gain_$frequency = $&loop"
+end
+
+* the hold amplifier in calibration, in the mid band and below its zero
+alterparam mode = 1
+reset
+op
+foreach frequency 20e3 1e6
+  ac lin 1 $frequency $frequency
+  let amplifier = abs(v(gdrv) / (v(in) - v(ref)))
+  echo "hold_gain_$frequency = $&amplifier"
 end
 .endc
 .end

@@ -6,7 +6,8 @@ module gain_tb;
   localparam real SHUNT_CURRENT_A = 0.3e-6;
   localparam real LOW_CURRENT_A = 1.0e-6;
   localparam real HIGH_CURRENT_A = 10.0e-6;
-  localparam real SETTLE_NS = 20000.0;
+  localparam real CHECK_NS = 1000.0;
+  localparam int  CHECKS = 10000;
 
   logic       pd = 1'b1;
   logic       cal = 1'b0;
@@ -26,15 +27,29 @@ module gain_tb;
   `include "model_parameters.svh"
 `endif
 
+  // Wait until the output moves by less than 1 ppm in a microsecond. A model that has not
+  // settled in 10 ms stops the bench with no figure.
+  task automatic settle;
+    real previous;
+    for (int check = 0; check < CHECKS; check++) begin
+      previous = output_current;
+      #(CHECK_NS);
+      if (output_current > 0.0 && (output_current - previous) < 1.0e-6 * output_current
+          && (previous - output_current) < 1.0e-6 * output_current)
+        return;
+    end
+    $fatal(1, "model: output not settled after %0d us", CHECKS);
+  endtask
+
   // slope between 10% and 100% of full scale, as on the transistors
   real low_output, high_output, pole_hz;
   initial begin
     #100 pd = 1'b0;
-    #(SETTLE_NS);
+    settle();
     low_output = output_current;
     $display("model: %.3f uA in, %.4f uA out", photocurrent * 1.0e6, low_output * 1.0e6);
     photocurrent = SHUNT_CURRENT_A + HIGH_CURRENT_A;
-    #(SETTLE_NS);
+    settle();
     high_output = output_current;
     pole_hz = model.closed_loop_pole_hz;
     $display("model: %.3f uA in, %.4f uA out", photocurrent * 1.0e6, high_output * 1.0e6);

@@ -2,42 +2,51 @@
 
 `timescale 1ns / 1ps
 
-// Default values are typical (tt) figures of the block simulations in benches/model.py, from
-// `signoff sim signoff/vga.toml model --corner tt` (its model_parameters.txt). The command
-// bench overrides every one of them at its own corner.
+// The defaults are typical (tt) figures, so the model runs on its own. benches/model.py overrides
+// the array, loop, M1 and trim parameters at each corner from its block simulations.
 module vga_model #(
-  // output array, each segment's current over M1's
-  parameter real UNIT_RATIO_0 = 1.0,
-  parameter real UNIT_RATIO_1 = 1.0,
-  parameter real UNIT_RATIO_2 = 2.0,
-  parameter real UNIT_RATIO_3 = 4.0,
+  // output array, each segment's current over M1's (model bench, tt)
+  parameter real UNIT_RATIO_0 = 0.999317,
+  parameter real UNIT_RATIO_1 = 0.999317,
+  parameter real UNIT_RATIO_2 = 1.99851,
+  parameter real UNIT_RATIO_3 = 3.99648,
 
-  // M1's current over the input current at DC
-  parameter real LOOP_STATIC_ACCURACY = 1.0,
+  // M1's share of the input current at DC, against the photodiode shunt (model bench, tt)
+  parameter real LOOP_STATIC_ACCURACY = 0.99999616,
 
-  // loop, mid band
-  parameter real AMPLIFIER_MIDBAND_GAIN = 0.25,
-  parameter real HOLD_MIDBAND_GAIN = 0.25,
+  // mid-band gain gm_a1 Rz of the main and of the hold amplifier (model bench, tt)
+  parameter real AMPLIFIER_MIDBAND_GAIN = 0.214181,
+  parameter real HOLD_MIDBAND_GAIN = 0.384918,
+
+  // photodiode 5 pF and the input wire 20 fF (benches, vga_core)
   parameter real INPUT_CAPACITANCE_F = 5.02e-12,
 
-  // M1, EKV fit of its gm and gate voltage against current
-  parameter real M1_SLOPE_FACTOR = 1.3,
-  parameter real M1_SPECIFIC_CURRENT_A = 1.0e-6,
-  parameter real M1_THRESHOLD_V = 0.45,
+  // M1 in EKV form, fitted to its drain current against its gate (model bench, tt)
+  parameter real M1_SLOPE_FACTOR = 1.48973,
+  parameter real M1_SPECIFIC_CURRENT_A = 30.6039e-6,
+  parameter real M1_THRESHOLD_V = 0.614940,
   parameter real TEMPERATURE_C = 27.0,
   parameter real REFERENCE_V = 0.3,
 
-  // trim
-  parameter real PRE_TRIM_OFFSET_V = 0.17e-3,
-  parameter real TRIM_STEP_V = 0.5e-3,
+  // input-node error at the centre of the trim range, and its step (model bench, tt)
+  parameter real PRE_TRIM_OFFSET_V = -0.55472e-3,
+  parameter real TRIM_STEP_V = 0.517019e-3,
   parameter real TRIM_CENTRE_CODE = 31.5,
   parameter real ROUNDING_STEP_FRACTION = 0.5,
-  parameter real COMPARATOR_FLIP_ERROR_V = 0.03e-3,
-  parameter real HOLD_OFFSET_V = 0.5e-3,
 
-  // wake
-  parameter real BIAS_SETTLING_S = 0.3e-6,
-  parameter real DAC_SETTLING_S = 0.9e-6,
+  // The comparator bench gives the flip error's size (0.043 mV at tt) and not its sign; this sign
+  // makes the search keep code 33, as the wake bench's transistors do at tt.
+  parameter real COMPARATOR_FLIP_ERROR_V = -0.043e-3,
+
+  // hold amplifier's offset against the main one, the wake bench's close_error_mv at tt
+  parameter real HOLD_OFFSET_V = 0.0197e-3,
+
+  // wake: bias core, cascode gate and DAC full scale after pd falls (startup and dac_wake benches, tt)
+  parameter real BIAS_SETTLING_S = 0.220e-6,
+  parameter real CASCODE_SETTLING_S = 0.494e-6,
+  parameter real DAC_SETTLING_S = 0.964e-6,
+
+  // model time step
   parameter real TIME_STEP_S = 5.0e-9
 ) (
   input  real        photocurrent,    // A, into the input node
@@ -144,8 +153,9 @@ module vga_model #(
       output_current = 0.0;
       input_error    = node_error;
     end else begin
+      // the segments conduct once their cascode gate has settled
       // the units copy M1, whose current lags the input while the loop settles
-      output_current = segment_gain * (m1_current - charge_current);
+      output_current = awake_s < CASCODE_SETTLING_S ? 0.0 : segment_gain * (m1_current - charge_current);
       output_gm      = gm_of(m1_current > 1.0e-12 ? m1_current : 1.0e-12);
       input_error    = node_error + (LOOP_STATIC_ACCURACY * photocurrent - m1_current)
                      / ((cal ? HOLD_MIDBAND_GAIN : AMPLIFIER_MIDBAND_GAIN) * output_gm);

@@ -42,9 +42,14 @@ module wake_tb;
   always #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
 
   // run
-  real release_ns, ready_ns, exit_ns, final_current, nearest_error, worst_residual, worst_wake;
-  int  failures, found, nearest;
+  real   release_ns, ready_ns, exit_ns, final_current, worst_residual, worst_wake;
+  int    failures, found, nearest, file;
+  string path;
   initial begin
+    if (!$value$plusargs("out=%s", path)) path = "build/model/wake_offsets.txt";
+    file = $fopen(path, "w");
+    if (file == 0) $fatal(1, "wake: cannot write %s", path);
+    $fdisplay(file, "# offset_mv  code  nearest  residual_mv  ready_us  settled_us   (controller and model at tt parameters)");
     failures = 0;
     worst_residual = 0.0;
     worst_wake = 0.0;
@@ -74,18 +79,21 @@ module wake_tb;
       nearest = $rtoi(31.5 - (offsets[index] + model.COMPARATOR_FLIP_ERROR_V) / model.TRIM_STEP_V + 0.5);
       if (nearest < 0) nearest = 0;
       if (nearest > 63) nearest = 63;
-      $display("wake: offset %8.4f mV  code %2d  nearest %2d  residual %8.4f mV  ready %7.3f us  settled %7.3f us",
-               offsets[index] * 1.0e3, found, nearest, input_error * 1.0e3,
-               (ready_ns - release_ns) / 1.0e3, (exit_ns - release_ns) / 1.0e3);
+      $fdisplay(file, "%9.4f  %4d  %7d  %11.4f  %8.3f  %10.3f", offsets[index] * 1.0e3, found, nearest,
+                input_error * 1.0e3, (ready_ns - release_ns) / 1.0e3, (exit_ns - release_ns) / 1.0e3);
       if (ready_ns < 0.0 || found != nearest || exit_ns > ready_ns) failures++;
       if ((input_error < 0 ? -input_error : input_error) > worst_residual)
         worst_residual = input_error < 0 ? -input_error : input_error;
       if ((ready_ns > exit_ns ? ready_ns : exit_ns) - release_ns > worst_wake)
         worst_wake = (ready_ns > exit_ns ? ready_ns : exit_ns) - release_ns;
     end
+    $fclose(file);
+    $display("wake: %0d offsets, %0d failures, worst residual %.4f mV, worst wake %.3f us; in %s",
+             OFFSETS, failures, worst_residual * 1.0e3, worst_wake / 1.0e3, path);
     $display("wake_failures = %0d", failures);
     $display("wake_worst_residual_mv = %.5f", worst_residual * 1.0e3);
     $display("wake_worst_time_us = %.4f", worst_wake / 1.0e3);
+    if (failures > 0) $fatal(1, "wake: %0d offsets missed the nearest code or settled after ready", failures);
     $finish;
   end
 endmodule
