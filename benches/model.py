@@ -19,6 +19,7 @@ import re
 import subprocess
 import sys
 
+ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 FAILURE = re.compile(r"^\s*(error|fatal)\b|transient op|simulation\(s\) aborted|timestep too small",
                      re.IGNORECASE | re.MULTILINE)
@@ -241,7 +242,7 @@ def run(command, log_path, cwd=None):
 
 def run_deck(name, substitutions, folder):
     """Fill one deck from model/ and run it in ngspice; return its log."""
-    with open(os.path.join("model", f"{name}.sp")) as handle:
+    with open(os.path.join(ROOT, "model", f"{name}.sp")) as handle:
         deck = handle.read()
     for key, value in substitutions.items():
         deck = deck.replace(key, value)
@@ -258,11 +259,10 @@ def run_deck(name, substitutions, folder):
 
 def run_model(folder, include_path):
     """Compile and run the model's gain bench with the parameters; return its figures."""
-    root = os.getcwd()
     binary = os.path.join(folder, "model_gain")
     print("model: Icarus gain bench", file=sys.stderr)
     run(["iverilog", "-g2012", "-DMODEL_PARAMETERS", f"-I{os.path.dirname(include_path)}", "-o", binary,
-         os.path.join(root, "model", "gain_tb.sv"), os.path.join(root, "model", "vga_model.sv")],
+         os.path.join(ROOT, "model", "gain_tb.sv"), os.path.join(ROOT, "model", "vga_model.sv")],
         os.path.join(folder, "model_compile.log"))
     log = run(["vvp", "-n", binary], os.path.join(folder, "model_gain.log"))
     return read_figures(log, ["gain8_model", "pole8_model_mhz"])
@@ -284,7 +284,7 @@ def main(argv=None):
         if os.path.exists(sweep_path):
             os.remove(sweep_path)
         substitutions = {"__HEADER__": os.path.abspath(header), "__NETLIST__": os.path.abspath(netlist),
-                         "__ROOT__": os.getcwd(), "__OUTPUT__": sweep_path}
+                         "__ROOT__": ROOT, "__OUTPUT__": sweep_path}
 
         # simulate the blocks
         figures = {}

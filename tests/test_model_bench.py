@@ -150,13 +150,13 @@ def test_bench_without_environment_fails(monkeypatch):
 needs_icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="iverilog is not installed")
 
 
-def compile_and_run(tmp_path, top, sources, defines=(), include=None):
+def compile_and_run(tmp_path, top, sources, defines=(), include=None, plusargs=()):
     binary = str(tmp_path / top)
     command = ["iverilog", "-g2012", "-o", binary] + [f"-D{name}" for name in defines]
     if include:
         command.append(f"-I{include}")
     subprocess.run(command + [os.path.join(ROOT, source) for source in sources], check=True)
-    return subprocess.run(["vvp", "-n", binary], capture_output=True, text=True, check=True).stdout
+    return subprocess.run(["vvp", "-n", binary] + list(plusargs), capture_output=True, text=True, check=True).stdout
 
 
 @needs_icarus
@@ -170,8 +170,31 @@ def test_model_gain_known_answer(tmp_path):
 
 @needs_icarus
 def test_controller_finds_the_nearest_code(tmp_path):
-    output = compile_and_run(tmp_path, "wake", ["model/wake_tb.sv", "model/vga_model.sv", "rtl/vga_ctrl.sv"])
+    output = compile_and_run(tmp_path, "wake", ["model/wake_tb.sv", "model/vga_model.sv", "rtl/vga_ctrl.sv"],
+                             plusargs=[f"+out={tmp_path / 'wake.txt'}"])
     figures = model.read_figures(output, ["wake_failures", "wake_worst_residual_mv"])
     assert figures["wake_failures"] == 0
     # nearest code: within half a step and the comparator's flip error
     assert figures["wake_worst_residual_mv"] < 0.5 * 0.517 + 0.05
+
+
+@needs_icarus
+def test_model_trim_transfer_known_answer(tmp_path):
+    # defaults: -0.55472 mV at the centre, 0.517019 mV a step, so code 0 is 31.5 steps below
+    path = tmp_path / "trim.txt"
+    output = compile_and_run(tmp_path, "trim", ["model/trim_tb.sv", "model/vga_model.sv"],
+                             plusargs=[f"+out={path}"])
+    assert "nearest code 33" in output
+    rows = [line.split() for line in path.read_text().splitlines() if not line.startswith("#")]
+    errors = {int(code): float(error) for code, error in rows}
+    assert len(errors) == 64
+    assert errors[0] == pytest.approx(-0.55472 - 31.5 * 0.517019, abs=1e-4)
+    assert errors[63] == pytest.approx(-0.55472 + 31.5 * 0.517019, abs=1e-4)
+
+
+@needs_icarus
+def test_unknown_parameter_stops_the_model(tmp_path):
+    shutil.copy(os.path.join(CASES, "model_parameters_unknown.svh"), tmp_path / "model_parameters.svh")
+    with pytest.raises(model.ModelError, match="iverilog exited"):
+        model.run_model(str(tmp_path), str(tmp_path / "model_parameters.svh"))
+    assert "UNIT_RATIO_9" in (tmp_path / "model_compile.log").read_text()
