@@ -69,18 +69,19 @@ measures with the real cascode bias and load, and never from the circuit it is c
 ngspice or Icarus failure, or a missing figure, stops it with a non-zero exit. A run takes about
 20 s at tt on one core.
 
-| Figure | tt | ss_cold | ff_hot | Source |
-|---|---|---|---|---|
-| `gain8_model` | 7.9936 | 7.9941 | 7.9926 | model |
-| `gain8_transistor` | 7.9908 | 7.9908 | 7.9902 | schematic, extracted mirror |
-| `gain8_error_pct` (limit 2) | 0.0346 | 0.0424 | 0.0299 | model against schematic |
-| `pole8_model_mhz`, gain 8 at 10 uA | 1.377 | 2.056 | 1.106 | model |
-| `midband_gain` | 0.2142 | 0.2670 | 0.2161 | schematic |
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| `gain8_model` | 7.9936 | 7.9941 | 7.9949 | 7.9913 | 7.9926 | model |
+| `gain8_transistor` | 7.9908 | 7.9908 | 7.9916 | 7.9889 | 7.9902 | schematic, extracted mirror |
+| `gain8_error_pct` (limit 2) | 0.0346 | 0.0424 | 0.0419 | 0.0310 | 0.0299 | model against schematic |
+| `pole8_model_mhz`, gain 8 at 10 uA | 1.377 | 2.056 | 1.139 | 1.724 | 1.106 | model |
+| `midband_gain` | 0.2142 | 0.2670 | 0.2237 | 0.2230 | 0.2161 | schematic |
 
 Each column is one `signoff sim signoff/vga.toml model --corner CORNER --samples 0`. The model's
-pole sits 14% under the `bandwidth` bench's -3 dB frequency at each of these corners (1.596, 2.401
-and 1.277 MHz in `signoff run build/fault_check.toml --only faults`, its clean run), since the closed
-loop's peaking carries the -3 dB point past the pole.
+pole sits 12 to 14% under the `bandwidth` bench's -3 dB frequency at every corner (1.596, 2.401,
+1.290, 2.014 and 1.277 MHz in the same order, from signoff's clean run of the `bandwidth` row
+before it applied the Rz fault below, with `--only faults` on a copy of `signoff/vga.toml` that kept
+that bench and fault alone), since the closed loop's peaking carries the -3 dB point past the pole.
 
 ## Records
 
