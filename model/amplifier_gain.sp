@@ -1,12 +1,11 @@
 * Amplifier gain from in to its output, loop opened at the array gate
 
-* mode 0 is run, where the main amplifier drives the gate, and 1 is calibration, where the hold
-* amplifier does
-
 .include __HEADER__
 .include __NETLIST__
 .include __ROOT__/spice/vga_core.spice
 
+* mode 0 is run, where the main amplifier drives the gate, and 1 is calibration, where the hold
+* amplifier does
 .param code=32 gsel=8 ipd=10u mode=0
 
 * supplies and reference

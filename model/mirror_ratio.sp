@@ -12,7 +12,7 @@ Vref ref 0 {vref}
 Vterm vterm 0 {vterm}
 Vpd pd 0 0
 
-* bias for the cascode gate servo
+* bias for the cascode gate servo, its other outputs held near their diode level
 Xbias vdd 0 pd ib_amp ib_dac ib_cas bias
 Vamp ib_amp 0 0.9
 Vdac ib_dac 0 0.9

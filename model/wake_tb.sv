@@ -27,17 +27,13 @@ module wake_tb;
     .photocurrent, .pd, .cal, .crst, .rounding, .trim, .seg, .cmp, .output_current, .input_error
   );
 
-`ifdef MODEL_OFFSETS
-  `include "model_offsets.svh"
-`else
-  // Draw a fixed-seed set of offsets, 1.5 mV sigma, clipped to the trim range.
+  // draw the offsets, fixed seed, 1.5 mV sigma
   initial begin
     int seed;
     seed = 20260101;
     for (int index = 0; index < OFFSETS; index++)
       offsets[index] = $dist_normal(seed, 0, 1500) * 1.0e-6;
   end
-`endif
 
   always #(CLOCK_PERIOD_NS / 2.0) clk = ~clk;
 
@@ -62,7 +58,7 @@ module wake_tb;
       pd = 1'b0;
       release_ns = $realtime;
 
-      // follow the output until ready and 10 us beyond
+      // follow the output for 30 us against its nominal value
       final_current = 8.0 * INPUT_CURRENT_A;
       exit_ns = release_ns;
       ready_ns = -1.0;
