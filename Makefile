@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 include build.mk
 
-.PHONY: all test sim unit layout layout-image crossings clean
+.PHONY: all test sim unit layout layout-image crossings logic logic-build clean
 
 # Build the controller library, then run the whole circuit at typical
 all: cosim layout
@@ -43,6 +43,20 @@ layout-image: layout
 # One bench at one corner
 sim: cosim layout
 	signoff sim signoff/vga.toml $(BENCH) --corner $(CORNER)
+
+# Compile the controller benches in Icarus
+logic-build:
+	@echo "logic: compiling the controller benches"
+	@mkdir -p build/logic
+	iverilog -g2012 -s vga_logic_bench -o build/logic/logic.vvp \
+	  benches/logic/vga_logic_bench.sv rtl/vga_ctrl.sv model/vga_model.sv
+	iverilog -g2012 -s vga_reset_bench -o build/logic/reset.vvp \
+	  benches/logic/vga_reset_bench.sv rtl/vga_ctrl.sv
+
+# Run the controller's self-checking bench and its reset test
+logic: logic-build
+	python3 benches/logic.py
+	python3 benches/reset.py
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
 CROSSING_BENCHES ?= startup dac_wake comparator gain loop dac_loop vcas_loop hold_loop wake
