@@ -11,7 +11,7 @@ module vga_logic_bench;
   localparam real NEAREST_MARGIN_V = 0.1e-3;
   localparam real PROBE_SETTLE_NS = 8000.0;
   localparam real OUTPUT_TOLERANCE = 0.03;
-  localparam real WATCHDOG_NS = 1.0e9;
+  localparam real WATCHDOG_NS = 1.0e8;
 
   // controller and model pins
   logic       clk = 1'b0;
@@ -89,7 +89,7 @@ module vga_logic_bench;
     endcase
   endfunction
 
-  // any bit unknown, since this Icarus misreads $isunknown on a concatenation
+  // Reduce the bits by XOR, since $isunknown in Icarus 13 can call a concatenation of known bits unknown.
   function automatic bit unknown(input logic [31:0] value);
     return (^value) === 1'bx;
   endfunction
@@ -178,6 +178,7 @@ module vga_logic_bench;
   endtask
 
   // Check that the code found is the nearest one, from its neighbours' errors.
+  // The transfer is checked monotonic first, so a code nearer than both neighbours is nearest of all.
   task automatic check_nearest(input real offset, input int code, input logic [1:0] setting,
                                input string label);
     real found;
@@ -204,7 +205,7 @@ module vga_logic_bench;
                       label, code, magnitude(found) * 1.0e6, best_code, best * 1.0e6));
   endtask
 
-  // One wake: optional abort in the middle, optional gain changes, then the checks.
+  // One wake: an optional abort after a given rising edge, optional gain changes, then the checks.
   task automatic wake(input real offset, input logic [1:0] setting, input real release_phase,
                       input int abort_edge, input int calibration_gain_edge,
                       input bit gain_after_ready, input string label);
@@ -224,7 +225,7 @@ module vga_logic_bench;
     if (abort_edge > 0) begin
       analog.pre_trim_offset = offset + 7.3 * step_volts / magnitude(offset_gain);
       release_pd(release_phase);
-      while (edges_since_release < abort_edge) @(posedge clk);
+      while (edges_since_release < abort_edge - 1) @(posedge clk);
       power_down(0.9 - 0.7 * release_phase, {label, " abort"});
       repeat (2) @(posedge clk);
     end
@@ -292,7 +293,7 @@ module vga_logic_bench;
              step_volts * 1.0e6, transfer[0] * 1.0e3, transfer[63] * 1.0e3, offset_gain);
   endtask
 
-  // offset that leaves zero error at a code, or between two
+  // offset that leaves zero error at a code, between two, or beyond either end
   function automatic real offset_at(input real code);
     int  low;
     real fraction;
@@ -349,11 +350,7 @@ module vga_logic_bench;
     // whole range, beyond both ends
     $display("logic: sweep over the whole range");
     for (real position = -3.0; position <= 66.0; position += 0.73) begin
-      wake((position < 0.0 || position > 63.0)
-             ? offset_at(position < 0.0 ? 0.0 : 63.0) + (position < 0.0 ? position : position - 63.0)
-               * (transfer[0] - transfer[1]) / offset_gain
-             : offset_at(position),
-           index % 4, phases[index % 4], 0, 0, 1'b0, $sformatf("code %0.2f", position));
+      wake(offset_at(position), index % 4, phases[index % 4], 0, 0, 1'b0, $sformatf("code %0.2f", position));
       index++;
     end
 
