@@ -192,11 +192,14 @@ that it is a deliberate test bug. The run must show each one caught.
 |---|---|---|
 | The bias's start-up sense device drawn at half width, so the start-up branch stays on | `tests/faults/startup_sense_half_width.patch` | row `startup_branch` (`signoff/vga.toml`) |
 | One unit's cascode gate wired to the wrong segment line in the drawn mirror | `tests/faults/mirror_cascode_segment.patch` | `lvs` (`signoff/mirror.toml`) |
+| The amplifier's Rz drawn at a tenth of its length, which also moves the model's mid-band gain and pole | `tests/faults/amp_rz_tenth_length.patch` | row `bandwidth` (`signoff/vga.toml`) |
+| The controller leaves the rounding cell on when `cal` falls | `tests/faults/ctrl_rounding_held.patch` | row `logic_bench` (`signoff/vga.toml`) |
 
 ## Using it
 
-You need the tools of this machine's kind: ngspice 45 with d_cosim, Verilator, Python 3 with pytest,
-the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose
+You need the tools of this machine's kind: ngspice 45 with d_cosim, Verilator, Icarus Verilog 13,
+OpenROAD with OpenROAD-flow-scripts in `$FLOW_HOME`, Python 3 with pytest (and matplotlib for the
+datasheet's curves), the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run whose
 last line reads `SIGNOFF PASS` is signed off; `SIGNOFF OPEN` means that everything that failed is
 on the pending list.
 
@@ -207,6 +210,9 @@ on the pending list.
 | `make sim BENCH=wake CORNER=ss_hot` | one bench at one corner |
 | `make layout` | draws the mirror into `build/layout/` |
 | `make crossings` | each block's shortest bench at the crossings of the ranges, outside CI; the record is `doc/crossings.md` |
+| `make logic` | the controller's self-checking bench around the model and the reset test, in Icarus |
+| `make model-records` | the model's long records: trim transfer, gain over four decades, wake-up over 20 offsets (`doc/model.md`) |
+| `make curves` | the datasheet's curves from the last sign-off run into `doc/curves/` |
 
 The test command of the project is `make test`; CI runs it through `.ci/run`.
 
@@ -216,8 +222,9 @@ The test command of the project is `make test`; CI runs it through `.ci/run`.
 |---|---|
 | `spice/` | the circuit, one block a file, and the DAC's netlist writer |
 | `rtl/` | the controller and its cosimulation wrapper |
+| `model/` | the real-number SystemVerilog model, its block decks and its testbenches |
 | `layout/` | the mirror's drawing script and its picture script |
-| `benches/` | ngspice benches, `measure.py` (loop margins, settling, wake-up figures) and `margins.py` (inner loops by Tian's method) |
+| `benches/` | ngspice benches, `measure.py` (loop margins, settling, wake-up figures), `margins.py` (inner loops by Tian's method), `model.py` (block parameters, the model and the transistors at gain 8), and the controller's Icarus benches in `logic/` with `logic.py` and `reset.py` |
 | `signoff/` | the sign-off configurations, the specification's locked limits, the crossings configuration and the pending list |
 | `tests/` | tests of the scripts, the controller in d_cosim and the trim DAC; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | the design review table, the failure log, the attempt records, the crossings record, the README's results script and the layout picture |
+| `doc/` | the datasheet and its curves script, the model's notes, the design review table, the failure log, the attempt records, the crossings record, the README's results script and the layout picture |
