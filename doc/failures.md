@@ -252,3 +252,28 @@ net carries 76 fF, against the 20 fF estimated).
 **Unbounded gate drive in the mirror bench.** The first `mirror_gain` bench drove the gate with an
 unbounded amplifier, and at gain 1 the operating point settled with `in` at 0.86 V (6.8% error).
 Fix: the bench's gate drive is bounded to the rails.
+
+## Model and controller benches
+
+**Slow M1 sweep.** The model bench's gate sweep of M1 shared a deck with the ideal-loop circuit,
+which redid gmin stepping at each of its 401 points, so it took over a minute at ss_cold and
+ff_hot. Fix: M1 has a deck of its own, 23 s at ss_cold.
+
+**EKV fit off by 4 to 7%.** The fit used one shape of gm/I and another for the gate voltage, and the
+test on a synthetic sweep caught it. Fix: the exact gm/I of the same form in the fit and the model.
+
+**Model gain depended on its wait.** With the Rz fault applied, the model's gain read 7.9884 against
+7.9936 after a fixed 20 us wait. Fix: the bench waits until the output moves less than 1 ppm a
+microsecond, and gives no figure after 10 ms.
+
+**Decks run without signoff's start-up file.** By hand, without `ngbehavior=hsa`, the input-node
+errors at forced codes came out about 75 uV off. Inside the command bench they match the `offset`
+bench exactly.
+
+**Unknown check in Icarus.** In Icarus 13, `$isunknown` reported a concatenation of a 1-bit `logic`
+and a vector as unknown with every bit known, so the logic bench's first check failed at time
+zero. Fix: the benches reduce the bits with XOR and compare with `1'bx`.
+
+**Nearest code at a step's midpoint.** Near a step's midpoint the model's 30 uV comparator flip
+error makes either code equally good, and the first runs failed there. Fix: a margin of 0.1 mV of
+error difference, twice the comparator row's limit, printed whenever it is used.
