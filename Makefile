@@ -7,7 +7,7 @@ PYTHON_EXE ?= python3
 
 include build.mk
 
-.PHONY: all test sim unit layout layout-image crossings clean
+.PHONY: all test sim unit layout layout-image crossings flow clean
 
 # Build the controller library, then run the whole circuit at typical
 all: cosim layout
@@ -58,6 +58,11 @@ crossings: cosim layout
 	  done; \
 	done
 	python3 doc/crossings.py --benches $(CROSSING_BENCHES) --corners $(CROSSING_CORNERS)
+
+# Controller through the flow: slack, routing violations, power at tt
+flow:
+	@echo "flow: controller through OpenROAD-flow-scripts"
+	python3 benches/flow.py
 
 clean:
 	rm -rf build
