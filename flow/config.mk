@@ -13,7 +13,7 @@ export SYNTH_HDL_FRONTEND = slang
 # 2 MHz, given in ps for ABC
 export ABC_CLOCK_PERIOD_IN_PS = 500000
 
-# slow and fast corners, typical for power only
+# slow and fast corners; flow/power.tcl reads typical for power
 LIBERTY_DIR = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
 export CORNERS        = slow fast
 export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
