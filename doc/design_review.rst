@@ -277,3 +277,40 @@ failure that shows only in the transient would pass it, and the transient's figu
 beside it. The ``wake`` bench releases ``pd`` on a clock edge, so at ss_cold the synchroniser
 takes it one cycle early and ``ready`` comes 13.0 us after release. A fall from 10 to 0.5 uA at
 gain 8 takes about 9 us at ss_cold, with or without the assist, and no row covers falls.
+
+Rows of the model, the controller and the flow
+----------------------------------------------
+
+These rows came with the real-number model, the controller's benches and its flow. Each names the
+bench that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 40 30
+
+   * - Row
+     - What it holds
+     - Covered by
+   * - ``model_agreement``
+     - The model's gain at setting 8, built from the mirror's segment ratios and the loop's static
+       accuracy measured on the blocks at the same corner, within 2% of the transistors'.
+     - ``model`` command bench (``benches/model.py``), every corner; fault ``amp_rz_tenth_length``
+       moves the model's mid-band gain and pole
+   * - ``logic_bench``
+     - The controller around the model finds the nearest code over the trim range and about every
+       code boundary, survives ``pd`` during a search, raises ``ready`` on its cycle count and
+       decodes the gain.
+     - ``logic`` command bench in Icarus; fault ``ctrl_rounding_held``
+   * - ``logic_reset``
+     - No output of the controller is X or Z after ``pd``, from any phase of the clock and from
+       unknown inputs.
+     - ``reset`` command bench in Icarus
+   * - ``flow_setup_slack``, ``flow_hold_slack``, ``flow_violations``
+     - The controller routed by the stock flow on sky130_fd_sc_hd at 2 MHz, slow and fast corners
+       with a 5% derate, with no negative slack and no routing violation.
+     - ``flow`` command bench (``flow/run.sh``); faults ``flow_cmp_late`` and
+       ``flow_route_first_pass``
+   * - ``power_on_wake_time``, ``power_on_cal_error``
+     - After a 10 us supply ramp with ``pd`` high, the wake-up and calibration meet the wake
+       time and calibration error limits.
+     - ``power_on`` bench, every corner
