@@ -36,8 +36,10 @@ module vga_ctrl #(
 
   logic [SYNC_CYCLES-1:0] sync;
   logic                   reset;
+  logic [1:0]             gain_meta;
+  logic [1:0]             gain_sync;
+  logic [1:0]             gain_last;
   logic [3:0]             seg_decoded;
-  logic [3:0]             seg_meta;
   state_t                 state;
   logic [COUNT_WIDTH-1:0] count;
   logic [2:0]             bit_index;
@@ -57,22 +59,30 @@ module vga_ctrl #(
 
   // gain decode
   always_comb
-    case (gain)
+    case (gain_sync)
       2'b00:   seg_decoded = 4'b0001;
       2'b01:   seg_decoded = 4'b0011;
       2'b10:   seg_decoded = 4'b0111;
       default: seg_decoded = 4'b1111;
     endcase
 
-  // synchronise segments
+  // synchronise the gain pins
   always_ff @(posedge clk or posedge reset)
     if (reset) begin
-      seg_meta <= '0;
-      seg      <= '0;
+      gain_meta <= '0;
+      gain_sync <= '0;
+      gain_last <= '0;
     end else begin
-      seg_meta <= seg_decoded;
-      seg      <= seg_meta;
+      gain_meta <= gain;
+      gain_sync <= gain_meta;
+      gain_last <= gain_sync;
     end
+
+  // Take a new gain only after two equal reads, because the two pins of one change can
+  // resolve on different cycles and pass through a third code for one cycle.
+  always_ff @(posedge clk or posedge reset)
+    if (reset)                       seg <= '0;
+    else if (gain_sync == gain_last) seg <= seg_decoded;
 
   // decision of the current bit
   assign keep         = (cmp == CMP_KEEP_LEVEL);

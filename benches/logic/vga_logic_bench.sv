@@ -145,21 +145,49 @@ module vga_logic_bench;
     pd = 1'b0;
   endtask
 
-  // Change gain mid-cycle and check the two-stage synchroniser.
+  // Change gain mid-cycle: two synchroniser stages and one equal read before the new code.
+  localparam int GAIN_LATENCY_EDGES = 4;
+
   task automatic change_gain(input logic [1:0] setting, input string label);
     logic [3:0] previous;
     @(posedge clk);
     #(CLOCK_PERIOD_NS / 2.0);
     previous = seg;
     gain = setting;
+    for (int edge_count = 1; edge_count < GAIN_LATENCY_EDGES; edge_count++) begin
+      @(posedge clk);
+      #1;
+      check(seg === previous, $sformatf("%s: seg %b %0d edges after gain %0d, expected %b still",
+                                      label, seg, edge_count, setting, previous));
+    end
     @(posedge clk);
     #1;
-    check(seg === previous, $sformatf("%s: seg %b one edge after gain %0d, expected %b still",
-                                    label, seg, setting, previous));
+    check(seg === decode(setting), $sformatf("%s: seg %b %0d edges after gain %0d, expected %b",
+                                             label, seg, GAIN_LATENCY_EDGES, setting, decode(setting)));
+  endtask
+
+  // Change both pins a quarter period apart, straddling a rising edge, and watch every edge
+  // for a code that is neither the old gain nor the new one.
+  task automatic skewed_gain(input logic [1:0] from, input logic [1:0] to, input bit high_first,
+                             input string label);
+    bit third_seen;
+    third_seen = 1'b0;
     @(posedge clk);
-    #1;
-    check(seg === decode(setting), $sformatf("%s: seg %b two edges after gain %0d, expected %b",
-                                             label, seg, setting, decode(setting)));
+    #(CLOCK_PERIOD_NS * 7.0 / 8.0);
+    if (high_first) gain[1] = to[1];
+    else            gain[0] = to[0];
+    #(CLOCK_PERIOD_NS / 4.0);
+    gain = to;
+    for (int edge_count = 1; edge_count <= GAIN_LATENCY_EDGES + 2; edge_count++) begin
+      @(posedge clk);
+      #1;
+      if (seg !== decode(from) && seg !== decode(to)) begin
+        third_seen = 1'b1;
+        $display("logic: %s: seg %b at edge %0d", label, seg, edge_count);
+      end
+    end
+    check(!third_seen, $sformatf("%s: a third gain appeared", label));
+    check(seg === decode(to), $sformatf("%s: seg %b at the end, expected %b", label, seg, decode(to)));
   endtask
 
   // Read the probe's input error at one offset and code, from a fresh wake.
@@ -361,6 +389,14 @@ module vga_logic_bench;
            $sformatf("abort at edge %0d", edge_count));
       index++;
     end
+
+    // skewed changes of both pins after ready, each pin first
+    $display("logic: gain pins changed a quarter period apart");
+    wake(offset_at(31.5), 1, 0.3, 0, 0, 1'b0, "wake before the skewed gain changes");
+    skewed_gain(2'b01, 2'b10, 1'b1, "01 to 10, gain1 first");
+    skewed_gain(2'b10, 2'b01, 1'b1, "10 to 01, gain1 first");
+    skewed_gain(2'b01, 2'b10, 1'b0, "01 to 10, gain0 first");
+    skewed_gain(2'b10, 2'b01, 1'b0, "10 to 01, gain0 first");
 
     $display("logic: %0d wakes, %0d checks", cases, checks);
     $display("failures = %0d", failures);
