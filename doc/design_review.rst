@@ -314,3 +314,124 @@ bench that covers it.
      - After a 10 us supply ramp with ``pd`` high, the wake-up and calibration meet the wake
        time and calibration error limits.
      - ``power_on`` bench, every corner
+
+Review of the closed circuit and of the revision for the dark and large signals
+-------------------------------------------------------------------------------
+
+The closed circuit was reviewed on its netlists, its wake, step and release waveforms, a clean-clone
+sign-off run and the scripts that make its figures; the revision that followed was reviewed by hand
+before it was built. The cases below held. Rows 30 to 34 name work that is still to come.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - Power-down release under light: at ss_cold with 80 uA at gain 1 the hold second stage is
+       enabled the moment ``pd`` falls, before its load has current, so ``gate`` falls and ``in``
+       runs 0.95 V above the supply.
+     - high
+     - Release sequencing: M1 stays diode-connected, the second-stage load off and ``hold1`` and
+       ``ntop`` on ``vpark`` until a sense on the amplifier's bias line fires.
+     - ``release`` bench, 80 uA at gain 1 and 1 uA at gain 8; rows ``release_in_max`` and
+       ``release_in_min``; fault ``release_sequencing_undone``
+   * - 28
+     - No light: with the specification's photodiode the wake takes about 20 us and ``ready``
+       rises before the output settles; with a gigaohm photodiode ``in`` sits 290 mV below
+       ``ref`` after the wake and later light pulses are lost.
+     - critical
+     - Input pedestal into ``in``, cancelled at ``out`` less k, with the release sequencing.
+     - ``dark`` bench with both photodiodes; rows ``dark_wake_time``, ``dark_ready_margin``,
+       ``dark_error``, ``dark_output``; ``dark_op`` bench, row ``dark_output_mismatch``
+   * - 29
+     - Full-scale light steps drive ``in`` to 2.62 V and the output to 2.4 to 2.8 times its final
+       value; the settling row reads only the settling time.
+     - high
+     - Large-error path on node 1 with hysteresis; the slew assist's charge bounded; peaks judged.
+     - ``step`` bench with the photodiode's junction; rows ``step_in_max``, ``step_in_min``,
+       ``step_overshoot`` and their mismatch rows
+   * - 30
+     - Comparator noise of 80 to 122 uV per decision against 60 uV gives a tail of calibration
+       errors beyond 0.6 mV that the noiseless transient cannot show.
+     - medium
+     - Still to come: the mirror load's share cut at its cause, a wake bench with the comparator's
+       noise injected from a seeded source, and the model's yield record.
+     - ``noise`` bench, row ``comparator_noise`` (pending)
+   * - 31
+     - Cc cannot be drawn as netlisted: eight MIMs of 66 um a side, while the kit's generator stops
+       at 30 um.
+     - medium
+     - Still to come, when the amplifier is drawn: Cc from units within the kit's limits, stacked,
+       with the extracted ``gate`` load in the loop bench.
+     - none yet
+   * - 32
+     - The whole-circuit gain rows judge forced operating points; the transient's own gain error and
+       ``ready`` are printed but not judged.
+     - medium
+     - Still to come: rows on the transient's figures.
+     - ``function`` bench (``tran_gain_error_pct``, reported)
+   * - 33
+     - ``model_agreement`` cannot fail for a wrong mirror, and the model's pole is compared with no
+       transistor figure.
+     - medium
+     - Still to come: a planted fault in the model's equations and a pole row against the
+       ``bandwidth`` bench.
+     - ``model`` bench
+   * - 34
+     - The margin script does not check that the return ratio is negative feedback, and margins
+       are read at 1 uA and full scale only.
+     - medium
+     - Still to come: a sign check with its test, and five or more currents a gain.
+     - ``loop`` bench
+   * - 35
+     - The gain pins were decoded before their synchroniser, so a change of both pins that is not
+       simultaneous gave one cycle of a third gain.
+     - low
+     - Both pins are synchronised, then decoded (with 41).
+     - ``logic`` bench, skewed changes of both pins
+   * - 36
+     - Falling light edges at 40 uA: ``in`` reaches 0 V 130 ns into the edge while the units still
+       sink 26 uA, about 3 pC of output charge with no light.
+     - high
+     - Large-error path with a time budget of Cpd x 0.2 V / I, acting on node 1.
+     - ``pulse`` bench at 5 uA gain 8, 40 and 80 uA gain 1; rows ``pulse_charge``,
+       ``pulse_in_max``, ``pulse_in_min``
+   * - 37
+     - A diode switch closed for large errors cannot hand back: it holds ``in`` at VGS1 and never
+       opens.
+     - high
+     - Nothing in run connects ``in`` to ``gate``; the large-error path acts on node 1 and exits on
+       its own test with hysteresis.
+     - ``step`` bench, the path's exit time and the input error 1 us after it (reported)
+   * - 38
+     - Waiting for the second-stage load alone still lets the hold stage pull ``gate`` down 0.05 to
+       0.11 V at 80 uA, and ``in`` climbs past 0.9 V.
+     - high
+     - ``hold1`` and ``ntop`` held on ``vpark`` until the sense fires; then the diode switch opens,
+       the hold stage starts and ``hold1`` is released in one edge.
+     - ``release`` bench, the excursion in the first 200 ns after the hand-over (reported)
+   * - 39
+     - An exact output cancel leaves a zero-mean dark output, so half the parts source current
+       into the ADC.
+     - medium
+     - The cancel is (1 - k) x gain x I_ped with k of 5 to 10%, so the dark output is a sink.
+     - rows ``dark_output`` and ``dark_output_mismatch``
+   * - 40
+     - The photodiode's junction clamps ``in`` near 0.35 V forward, so the 0.9 V bound for steps
+       rested on a wrong premise; the lower bound comes from M1's saturation.
+     - medium
+     - ``in`` at most 0.55 V while light is measured; the release, dark, step and pulse benches
+       give the photodiode a junction (``benches/photodiode.spice``).
+     - ``step`` and ``pulse`` benches
+   * - 41
+     - Synchronising each pin before decoding still lets 01 to 10 show 11 for a cycle.
+     - low
+     - A new code is taken only after the synchronised pins read the same on two successive
+       cycles.
+     - ``logic`` bench, a change of both pins skewed by a quarter period; fault
+       ``ctrl_gain_unfiltered``
