@@ -165,14 +165,18 @@ def average(times, values, start, stop):
     return total / (stop - start)
 
 
-def last_exit(times, values, start, stop, final, band):
+def last_exit(times, values, start, stop, final, band, half_width=None):
     """Last time in [start, stop] that the value lies outside final +- band*|final|.
 
-    Returns start when the value never leaves the band.
+    A given half_width replaces band*|final| with a fixed band. Returns start when the
+    value never leaves the band.
     """
-    if band <= 0 or final == 0:
-        raise MeasureError("band needs a non-zero final value and a positive width")
-    half_width = band * abs(final)
+    if half_width is None:
+        if band <= 0 or final == 0:
+            raise MeasureError("band needs a non-zero final value and a positive width")
+        half_width = band * abs(final)
+    elif half_width <= 0:
+        raise MeasureError("fixed band needs a positive half width")
     last = None
     for k, time in enumerate(times):
         if start <= time <= stop and abs(values[k] - final) > half_width:
@@ -315,7 +319,7 @@ def value_at(times, values, time):
     return values[-1]
 
 
-def final_value(path):
+def final_value(path, allow_zero=False):
     """The static output from the operating point that the deck wrote."""
     if not os.path.isfile(path):
         raise MeasureError(f"{path}: no such file")
@@ -325,19 +329,21 @@ def final_value(path):
         numbers = [float(word) for word in words]
     except ValueError:
         raise MeasureError(f"{path}: not a number") from None
-    if len(numbers) != 2 or math.isnan(numbers[1]) or numbers[1] == 0:
+    if len(numbers) != 2 or math.isnan(numbers[1]) or (numbers[1] == 0 and not allow_zero):
         raise MeasureError(f"{path}: expected one non-zero value")
     return numbers[1]
 
 
-def wake_command(arguments):
-    rows = read_table(locate(arguments.file))
+def wake_case(path, final_path, arguments):
+    """Wake time, ready margin and input-node errors of one wake run."""
+    rows = read_table(locate(path))
     times, (output, error, ready, cal) = columns(rows, 4)
-    final = final_value(locate(arguments.final_file))
+    fixed = arguments.band_current
+    final = final_value(locate(final_path), allow_zero=fixed is not None)
     release = arguments.release
 
     # settling of the output against its static value
-    exit_time = last_exit(times, output, release, times[-1], final, arguments.band)
+    exit_time = last_exit(times, output, release, times[-1], final, arguments.band, fixed)
     ready_time = first_rise(times, ready, release, arguments.ready_threshold)
     wake = max(exit_time, ready_time) - release
 
@@ -346,14 +352,26 @@ def wake_command(arguments):
     close_error = value_at(times, error, close_time)
     tail_error = average(times, error, times[-1] - arguments.tail, times[-1])
 
-    print(f"static output {final * 1e6:.4f} uA; ready at {(ready_time - release) * 1e6:.3f} us, "
+    print(f"{path}: static output {final * 1e6:.4f} uA; ready at {(ready_time - release) * 1e6:.3f} us, "
           f"output settled at {(exit_time - release) * 1e6:.3f} us after release", file=sys.stderr)
-    print(f"cal falls at {(close_time - release) * 1e6:.3f} us with {close_error * 1e3:.4f} mV at the input; "
-          f"last {arguments.tail * 1e6:g} us average {tail_error * 1e3:.4f} mV", file=sys.stderr)
-    print(f"wake_time_us = {wake * 1e6:.4f}")
-    print(f"ready_margin_us = {(ready_time - exit_time) * 1e6:.4f}")
-    print(f"close_error_mv = {abs(close_error) * 1e3:.5f}")
-    print(f"tran_error_mv = {abs(tail_error) * 1e3:.5f}")
+    print(f"{path}: cal falls at {(close_time - release) * 1e6:.3f} us with {close_error * 1e3:.4f} mV at the "
+          f"input; last {arguments.tail * 1e6:g} us average {tail_error * 1e3:.4f} mV", file=sys.stderr)
+    return {"wake_time_us": wake * 1e6, "ready_margin_us": (ready_time - exit_time) * 1e6,
+            "close_error_mv": abs(close_error) * 1e3, "tran_error_mv": abs(tail_error) * 1e3}
+
+
+def wake_command(arguments):
+    if len(arguments.final_file) != len(arguments.file):
+        raise MeasureError(f"{len(arguments.file)} runs but {len(arguments.final_file)} final files")
+    cases = [wake_case(path, final_path, arguments)
+             for path, final_path in zip(arguments.file, arguments.final_file)]
+
+    # worst over the runs
+    prefix = arguments.prefix
+    print(f"{prefix}wake_time_us = {max(case['wake_time_us'] for case in cases):.4f}")
+    print(f"{prefix}ready_margin_us = {min(case['ready_margin_us'] for case in cases):.4f}")
+    print(f"{prefix}close_error_mv = {max(case['close_error_mv'] for case in cases):.5f}")
+    print(f"{prefix}tran_error_mv = {max(case['tran_error_mv'] for case in cases):.5f}")
 
 
 def window(text):
@@ -364,6 +382,12 @@ def window(text):
 def figure_name(text):
     if not text.replace("_", "").isalnum() or not text[0].isalpha():
         raise argparse.ArgumentTypeError(f"not a figure name: {text!r}")
+    return text
+
+
+def prefix_name(text):
+    if text and not figure_name(text.rstrip("_")):
+        raise argparse.ArgumentTypeError(f"not a prefix: {text!r}")
     return text
 
 
@@ -388,12 +412,14 @@ def main(argv=None):
     settle.add_argument("--step-prefix", type=figure_name, default="step", help="name before each step's number")
     settle.set_defaults(run=settle_command)
 
-    wake = commands.add_parser("wake", help="wake time, ready margin and input-node errors")
-    wake.add_argument("file")
-    wake.add_argument("--final-file", required=True)
+    wake = commands.add_parser("wake", help="wake time, ready margin and input-node errors, worst of the runs")
+    wake.add_argument("file", nargs="+")
+    wake.add_argument("--final-file", nargs="+", required=True, help="static output of each run, in order")
     wake.add_argument("--release", type=float, required=True)
     wake.add_argument("--tail", type=float, default=2e-6)
     wake.add_argument("--band", type=float, default=0.01)
+    wake.add_argument("--band-current", type=float, help="fixed half width of the band in A, in place of --band")
+    wake.add_argument("--prefix", type=prefix_name, default="", help="put before each figure's name")
     wake.add_argument("--ready-threshold", type=float, default=0.8)
     wake.add_argument("--cal-threshold", type=float, default=0.8)
     wake.set_defaults(run=wake_command)

@@ -53,6 +53,38 @@ XMpb4 ibias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.5
 * pull the bias line to vdd in power-down
 XMpu ibias pdb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
+* bias sense: woken once the bias line carries its current
+* Three units of the line against a long load of 0.56 to 2.1 uA, so the sense fires at 20 to 70%
+* of the line's current; in power-down the line sits at vdd and the load holds the sense low.
+XMws1 wsense ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMws2 wsense ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMws3 wsense ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* load, three long devices in series; w=0.5, since a w=0.42 l=20 nfet stops ngspice at ss
+XMwl1 wsense vdd nwl1 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMwl2 nwl1 vdd nwl2 vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMwl3 nwl2 vdd vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=20 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Delay the sense by the node's capacitance, so Cc's charge from vpark has ended at the hand-over.
+XCws wsense vss sky130_fd_pr__cap_mim_m3_1 w=22 l=22
+* Square the sense's slow ramp in two inverters first: on the ramp itself the switches of the
+* hand-over half opened at different times, and the load drove gate up 0.13 V at ss_cold.
+XMwap wsa wsense vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwan wsa wsense vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+XMwbp wsb wsa vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMwbn wsb wsa vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* wokenb, the hand-over edge, drives the switches' gates directly
+XMwip wokenb wsb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMwin wokenb wsb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwop woken wokenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMwon woken wokenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hen = cen and woken, one gate after wokenb, so the hold second stage starts with its load
+XMhenp1 henm cenb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMhenp2 hen wokenb henm vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMhenn1 hen cenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhenn2 hen wokenb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhnp henb hen vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMhnn henb hen vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
 * first-stage tail, one wide device: 1 uA sets gm_a1 near 10 uS
 XMt tail ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
@@ -74,8 +106,8 @@ XMn2 gate trimp ns2 vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 
 XMs2 ns2 run vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 XMp2 np2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=320 l=2 nf=80 ad=46.4 as=47.56 pd=343.2 ps=351.8
 * load switch in the drain, in series with a current source only
-* The load stays on in calibration, where it serves the hold stage.
-XMsp2 gate pdi np2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* The load stays off until the bias sense fires, and on in calibration, where it serves the hold stage.
+XMsp2 gate wokenb np2 vdd sky130_fd_pr__pfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * Miller branch: S_cc on the node-1 side, then Rz, then Cc with its bottom plate on gate
 * S_cc stays closed in power-down, so the Miller branch never floats
@@ -154,12 +186,14 @@ XMkc nka pdi vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1
 XMi2p cmp ninv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMi2n cmp ninv1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
-* M1 diode-connected in power-down, so the photocurrent keeps a path; long for low leakage into in
-XMhn sense pdi gate vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMhp sense pdb gate vdd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* M1 diode-connected in power-down and until the bias sense fires, so the photocurrent keeps a path
+* long for low leakage into in, wide so 80 uA at ss_cold drops about 0.1 V: at w=4 the drop was 0.4 V
+* and put in at 1.15 V before the release
+XMhn sense wokenb gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
+XMhp sense woken gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * hold amplifier, calibration only: the main first stage's pair and load on in and ref, at a 4 uA tail
-XMhts holds cenb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMhts holds henb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMht holdt ibias holds vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMht2 holdt ibias holds vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMht3 holdt ibias holds vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -170,11 +204,17 @@ XMhd holdd holdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58
 XMho hold1 holdd vss vss sky130_fd_pr__nfet_01v8 w=4 l=5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * hold node 1 on gate in power-down, low in run
 XMhq hold1 pdi gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* Park hold1 and Cc's top plate on vpark until the bias sense fires, so Cc holds the hold stage's
+* balanced charge at the hand-over; in power-down all three rest on gate through XMhq.
+XMhpk hold1 wokenb vpark vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* wide, so Cc takes its charge within about 0.2 us of the bias waking; l=0.5 keeps its leakage into ntop in run low
+XMnpk ntop wokenb vpark vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMhk hold1 run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * S_hold: hold second stage, a copy of the main one on the same load, switched in its source
 XMh2 gate hold1 holdn vss sky130_fd_pr__nfet_01v8 w=48 l=0.25 nf=8 ad=6.96 as=8.7 pd=50.32 ps=62.9
-XMhs2 holdn cen vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+* enabled at the hand-over, with its load
+XMhs2 holdn hen vss vss sky130_fd_pr__nfet_01v8 w=16 l=0.15 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * Slew boost of the main first stage. Each side of a sense pair is compared with three fifths of
 * the sense tail, and a side above it adds 50 times its excess current to the tail.
@@ -258,7 +298,7 @@ XMzrs nzrs run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.5
 
 * Slew boost of the hold amplifier, the same cell on in and ref, calibration only
 * sense tail, seven units
-XMyts yts cenb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMyts yts henb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMyt1 yt ibias yts vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMyt2 yt ibias yts vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMyt3 yt ibias yts vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -286,8 +326,8 @@ XMyh23 yx2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58
 XMyh24 yx2 ibias vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * hold the decisions off outside their mode
-XMyk1 yx1 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMyk2 yx2 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMyk1 yx1 hen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMyk2 yx2 hen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * boost devices into the tail, long so a full swing of their gates gives 10 to 60 uA
 XMyb1 holdt yx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58

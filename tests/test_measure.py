@@ -396,3 +396,78 @@ def test_settle_refuses_bad_figure_name(tmp_path, name):
     write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
     with pytest.raises(SystemExit):
         measure.main(["settle", path, "2e-6,40e-6", "--figure", name])
+
+
+# Wake with a fixed band, worst of several runs
+
+def dark_rows(ready_at, tau, final, step, close_at=8e-6):
+    """Output settling to final from final - step after release at 1 us."""
+    rows = []
+    for row in wake_rows(ready_at, tau, close_at, 1e-3, 0.1e-3):
+        time = row[0]
+        row[1] = final if time < 1e-6 else final - step * math.exp(-(time - 1e-6) / tau)
+        rows.append(row)
+    return rows
+
+
+def dark_figures(tmp_path, cases, extra=()):
+    paths, finals = [], []
+    for number, (rows, final) in enumerate(cases):
+        path = os.path.join(tmp_path, f"dark_{number}.txt")
+        final_path = os.path.join(tmp_path, f"dark_final_{number}.txt")
+        write_rows(path, rows)
+        write_final(final_path, final)
+        paths.append(path)
+        finals.append(final_path)
+    return measure.main(["wake", *paths, "--final-file", *finals, "--release", "1e-6",
+                         "--band-current", "80e-9", "--prefix", "dark_", *extra])
+
+
+def test_wake_fixed_band_known_answer(tmp_path, capsys):
+    # 2 uA from its final value decays into +-80 nA after tau*ln(25)
+    tau = 1e-6
+    assert dark_figures(tmp_path, [(dark_rows(6e-6, tau, 0.1e-6, 2e-6), 0.1e-6)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    settled = tau * math.log(2e-6 / 80e-9)
+    assert float(printed["dark_wake_time_us"]) == pytest.approx(5.0, abs=0.01)
+    assert float(printed["dark_ready_margin_us"]) == pytest.approx((5e-6 - settled) * 1e6, abs=0.02)
+    assert "wake_time_us" not in printed
+
+
+def test_wake_fixed_band_takes_zero_final(tmp_path, capsys):
+    assert dark_figures(tmp_path, [(dark_rows(6e-6, 1e-6, 0.0, 2e-6), 0.0)]) == 0
+
+
+@pytest.mark.parametrize("order", [(0, 1), (1, 0)])
+def test_wake_worst_of_runs_in_either_order(tmp_path, capsys, order):
+    # the slow run sets the wake time and the margin, whichever comes first
+    cases = [(dark_rows(12e-6, 3e-6, 0.1e-6, 2e-6), 0.1e-6), (dark_rows(6e-6, 0.5e-6, 0.2e-6, 2e-6), 0.2e-6)]
+    assert dark_figures(tmp_path, [cases[k] for k in order]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    slow = 3e-6 * math.log(2e-6 / 80e-9)
+    assert float(printed["dark_wake_time_us"]) == pytest.approx(max(11e-6, slow) * 1e6, abs=0.02)
+    assert float(printed["dark_ready_margin_us"]) == pytest.approx((11e-6 - slow) * 1e6, abs=0.02)
+
+
+def test_wake_needs_a_final_file_a_run(tmp_path):
+    rows = dark_rows(6e-6, 1e-6, 0.1e-6, 2e-6)
+    path = os.path.join(tmp_path, "dark.txt")
+    final_path = os.path.join(tmp_path, "final.txt")
+    write_rows(path, rows)
+    write_final(final_path, 0.1e-6)
+    assert measure.main(["wake", path, path, "--final-file", final_path, "--release", "1e-6"]) == 1
+
+
+def test_wake_fixed_band_must_be_positive(tmp_path):
+    assert dark_figures(tmp_path, [(dark_rows(6e-6, 1e-6, 0.1e-6, 2e-6), 0.1e-6)],
+                        extra=["--band-current=-1e-9"]) == 1
+
+
+def test_wake_fails_on_garbled_second_run(tmp_path):
+    path = os.path.join(tmp_path, "dark_1.txt")
+    assert dark_figures(tmp_path, [(dark_rows(6e-6, 1e-6, 0.1e-6, 2e-6), 0.1e-6)] * 2) == 0
+    with open(path, "w") as handle:
+        handle.write("1 2 x\n")
+    final = os.path.join(tmp_path, "dark_final_0.txt")
+    assert measure.main(["wake", os.path.join(tmp_path, "dark_0.txt"), path, "--final-file", final, final,
+                         "--release", "1e-6", "--band-current", "80e-9"]) == 1
