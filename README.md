@@ -55,7 +55,7 @@ unknown state until the next `pd` pulse.
 | Block | File | Contents |
 |---|---|---|
 | `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up; 4 uA to the amplifier, 1 uA to the DAC and the cascode bias |
-| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator |
+| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator, bias sense for the release |
 | `trim_dac` | `spice/trim_dac.spice` | 6-bit current trim: units at 32 times the step with dividers, unit line driven inside a reference loop on `ref` across 510 kOhm, unary top bits, rounding cell |
 | `cascode_bias` | `spice/cascode_bias.spice` | replica unit and cascode on `gate`, servo holding its bottom drain at `ref`, four segment switches |
 | `mirror` | `spice/mirror.spice`, `layout/mirror.py` | M1 and eight units with their cascodes, drawn in common centroid |
@@ -75,6 +75,22 @@ netlist (capacitance only).
 synchroniser and the wait run. Each bit of the search takes two cycles, the comparator reset in
 the first half cycle. A park cycle resets node 1 once more, `cal` falls, and `ready` rises eight
 cycles later.
+
+When `pd` falls, M1 stays diode-connected, the second-stage load stays off, and `hold1` and Cc's
+top plate stay parked on `vpark` until a sense on the amplifier's bias line fires (three units of
+the line against a long load, delayed by its node's capacitance). On that edge the diode switch
+opens, the load and the hold amplifier start together, and `hold1` is released, so the hold stage
+starts at its load current and `in` steps from VGS1 to `ref`. The sense fires 0.8 to 1.8 us after
+`pd` falls, within the synchroniser and the wait.
+
+| Release, `benches/release.sp` | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `in` highest in 15 us, V (at most 0.9) | 0.723 | 0.816 | 0.695 | 0.733 | 0.661 |
+| `in` lowest in 15 us, V (at least 0.1) | 0.172 | 0.192 | 0.137 | 0.215 | 0.151 |
+| Sense fires after `pd` falls, us | 1.21 | 1.79 | 1.06 | 1.39 | 0.79 |
+
+The figures are the worse of 80 uA at gain 1 and 1 uA at gain 8, with the photodiode's junction,
+from `signoff sim` on the schematic.
 
 | Phase | Cycles at 2 MHz | Time |
 |---|---|---|
@@ -197,6 +213,7 @@ that it is a deliberate test bug. The run must show each one caught.
 | One unit's cascode gate wired to the wrong segment line in the drawn mirror | `tests/faults/mirror_cascode_segment.patch` | `lvs` (`signoff/mirror.toml`) |
 | The amplifier's Rz drawn at a tenth of its length, which also moves the model's mid-band gain and pole | `tests/faults/amp_rz_tenth_length.patch` | row `bandwidth` (`signoff/vga.toml`) |
 | The controller leaves the rounding cell on when `cal` falls | `tests/faults/ctrl_rounding_held.patch` | row `logic_bench` (`signoff/vga.toml`) |
+| The hold second stage enabled from `cal` and `pd` alone, before its load has current | `tests/faults/release_sequencing_undone.patch` | row `release_in_max` at ss_cold (`signoff/vga.toml`) |
 
 ## Using it
 

@@ -198,6 +198,30 @@ transient one at ss_cold. Fix: a keeper sinks 6 to 23 pA from that node, a thous
 2 uV) at ff_cold, ff_hot and ss_hot, and ff_cold now reads 0.0459 mV against 0.05
 (`signoff sim`, `comparator` bench). See `doc/attempts/operating_point.md`.
 
+## Release from power-down
+
+**Hand-over while Cc still charged.** With `hold1` and `ntop` parked on `vpark` from the release, Cc
+charges from `gate`'s level to `vpark` through the parked switches, and its current flows into
+`gate` and through the diode switch into M1. At the first hand-over (0.88 us after `pd` fell, tt,
+1 uA at gain 8) M1 still carried about 45 uA of it, and `in` fell from 0.54 to 0.04 V within 60 ns.
+Fix: the sense node carries a 1 pF MIM, so the hand-over comes after the charge, and the `ntop`
+park switch is wide (w=8) so the charge ends sooner.
+
+**Hold first stage loading vpark.** Enabled by `cen` from the release, the hold first stage saw
+`in` far above `ref` and pulled `hold1`, and with it `vpark`, down by up to its boosted tail
+current, so Cc kept charging for microseconds. Fix: its tail switch, its boost's tail and the
+boost's keepers follow `hen` (cen and woken), like the hold second stage.
+
+**Diode switch drop at 80 uA.** At ss_cold the diode switch (w=2 and w=4, l=0.5) dropped 0.4 V
+at 80 uA, so `in` sat at 1.15 V in power-down, before any release. Fix: w=4 and w=16, about
+0.1 V; `in` now peaks at 0.82 V at ss_cold.
+
+**Hand-over split by a slow edge.** The sense ramps slowly, and on the ramp the load switch turned
+on about 10 ns before the hold second stage (three gates later): the load drove `gate` up 0.13 V
+with nothing sinking, and `in` fell to 0.057 V at ss_cold. Fix: two inverters square the ramp,
+the load switch takes `wokenb` and the hold stage's enable is one NOR gate after it; `in` now
+stays at or above 0.14 V at every corner.
+
 ## Benches
 
 **Compliance sweep at ss_cold.** The DC sweep of the output at gain 1 and 80 uA found no operating
