@@ -92,7 +92,7 @@ Rfs0 fs0 s0 {rforce}
 set num_threads=1
 save i(vmeas) v(in) v(ref) v(ready) v(cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
 let worst_error = 0
-let worst_output = 1
+let worst_output = 1e6
 
 * Run the specification's photodiode, then one with its junction and a 1 GOhm shunt.
 let run = 1
