@@ -1,12 +1,10 @@
-* Wake-up in the dark at gain 8
+* Wake-up in the dark at gain 8, the specification's photodiode
 
 .include spice/vga_core.spice
 .include benches/photodiode.spice
 
 * force = 0 lets the controller drive the core, force = 1 holds the found code
 .param force=0 code=32 gsel=8
-* photodiode of the run: junction area and shunt
-.param pdarea=1e-9 pdshunt=1meg
 .param rbridge={force > 0.5 ? 1e12 : 1} rforce={force > 0.5 ? 1 : 1e12}
 
 * supplies and reference
@@ -16,8 +14,8 @@ Rref refs ref 1k
 Vpdc vpdc 0 {vpdc}
 Vterm vterm 0 {vterm}
 
-* photodiode, no light
-Xpd in vpdc photodiode area={pdarea} rshunt={pdshunt}
+* photodiode of 5 pF and 1 MOhm, no junction, no light
+Xpd in vpdc photodiode area=1e-9 rshunt=1meg
 
 * load to the ADC
 Vmeas out outm 0
@@ -91,73 +89,48 @@ Rfs0 fs0 s0 {rforce}
 .control
 set num_threads=1
 save i(vmeas) v(in) v(ref) v(ready) v(cal) v(t5) v(t4) v(t3) v(t2) v(t1) v(t0)
-let worst_error = 0
-let worst_output = 1e6
+echo "dark: transient from power-down release"
+tran 5n 20u
 
-* Run the specification's photodiode, then one with its junction and a 1 GOhm shunt.
-let run = 1
-while run < 3
-  alterparam force = 0
-  alterparam code = 32
-  if run = 1
-    alterparam pdarea = 1e-9
-    alterparam pdshunt = 1e6
-    echo "dark: photodiode of 5 pF and 1 MOhm, no junction"
-  else
-    alterparam pdarea = 1
-    alterparam pdshunt = 1e9
-    echo "dark: photodiode of 5 pF with its junction and 1 GOhm"
+* output current, input-node error, ready and cal for the settling script
+let output = -i(vmeas)
+let error = v(in) - v(ref)
+let ready_pin = v(ready)
+let cal_pin = v(cal)
+wrdata dark.txt output error ready_pin cal_pin
+
+* code kept by the controller
+let last = length(v(t5)) - 1
+let bits = vector(6)
+let bits[5] = v(t5)[last]
+let bits[4] = v(t4)[last]
+let bits[3] = v(t3)[last]
+let bits[2] = v(t2)[last]
+let bits[1] = v(t1)[last]
+let bits[0] = v(t0)[last]
+let found = 0
+let weight = 1
+let index = 0
+while index < 6
+  if bits[index] > supply/2
+    let found = found + weight
   end
-  reset
-  tran 5n 20u
-
-  * output current, input-node error, ready and cal for the settling script
-  let output = -i(vmeas)
-  let error = v(in) - v(ref)
-  let ready_pin = v(ready)
-  let cal_pin = v(cal)
-  wrdata dark_{$&run}.txt output error ready_pin cal_pin
-
-  * code kept by the controller
-  let last = length(v(t5)) - 1
-  let bits = vector(6)
-  let bits[5] = v(t5)[last]
-  let bits[4] = v(t4)[last]
-  let bits[3] = v(t3)[last]
-  let bits[2] = v(t2)[last]
-  let bits[1] = v(t1)[last]
-  let bits[0] = v(t0)[last]
-  let found = 0
-  let weight = 1
-  let index = 0
-  while index < 6
-    if bits[index] > supply/2
-      let found = found + weight
-    end
-    let weight = 2 * weight
-    let index = index + 1
-  end
-  echo "dark: trim code $&found"
-
-  * Hold the found code and solve the static dark level.
-  set found_code = $&found
-  alterparam force = 1
-  alterparam code = $found_code
-  reset
-  op
-  let static_error = abs(v(in) - v(ref)) * 1e3
-  let static_output = -i(vmeas)
-  let static_output_ua = static_output * 1e6
-  echo "dark: static input error $&static_error mV, output $&static_output_ua uA"
-  wrdata dark_final_{$&run}.txt static_output
-
-  * worst of the photodiodes
-  let worst_error = max(worst_error, static_error)
-  let worst_output = min(worst_output, static_output_ua)
-  let run = run + 1
+  let weight = 2 * weight
+  let index = index + 1
 end
+echo "trim_code = $&found"
 
-echo "dark_error_mv = $&worst_error"
-echo "dark_output_ua = $&worst_output"
+* Hold the found code and solve the static dark level.
+set found_code = $&found
+alterparam force = 1
+alterparam code = $found_code
+reset
+op
+let dark_error_mv = abs(v(in) - v(ref)) * 1e3
+let static_output = -i(vmeas)
+let dark_output_ua = static_output * 1e6
+wrdata dark_final.txt static_output
+echo "dark_error_mv = $&dark_error_mv"
+echo "dark_output_ua = $&dark_output_ua"
 .endc
 .end

@@ -3,8 +3,8 @@
 The `dark` bench wakes the circuit with no light at gain 8, once with the specification's
 photodiode (5 pF, 1 MOhm, no junction) and once with a 5 pF photodiode with its junction and a
 1 GOhm shunt, both in one deck, then holds each run's found code and solves the static error. The
-`dark_error` row takes the worse of the two against 0.6 mV. It is missed at every corner, on the
-schematic, and the cause found so far is in the bench, not the circuit.
+`dark_error` row took the worse of the two against 0.6 mV. It was missed at every corner, on the
+schematic, and the cause was in the bench, not the circuit: attempt 4 meets it.
 
 | Corner | 1 MOhm, first run | 1 GOhm, second run | Code, first and second |
 |---|---|---|---|
@@ -32,8 +32,20 @@ An `op` after the `reset` and before the second `tran`, as the wake bench's note
 point restarts the cosimulated controller, left code 31 and 0.86 mV at tt. `cal` falls at the same
 time in both runs, so the controller's timing is unchanged.
 
-## Next
+## Attempt 4: a deck for each photodiode
 
-Run each photodiode in a deck of its own (two benches, or two circuits with their own controllers
-in one transient), so that no transient follows another in one ngspice run, and find what the
-first run leaves behind in the cosimulated controller.
+The specification's photodiode runs in `benches/dark.sp` and the one with its junction in
+`benches/dark_junction.sp`, each with one transient, with rows of their own (`dark_*` and
+`dark_junction_*`). Both meet 0.6 mV at every corner.
+
+| Corner | `dark`, code, error | `dark_junction`, code, error |
+|---|---|---|
+| tt | 33, 0.209 mV | 33, 0.166 mV |
+| ss_cold | 33, 0.220 mV | 32, 0.307 mV |
+| ss_hot | 33, 0.045 mV | 33, 0.054 mV |
+| ff_cold | 33, 0.212 mV | 32, 0.306 mV |
+| ff_hot | 33, 0.070 mV | 33, 0.080 mV |
+
+What the first transient leaves behind in the cosimulated controller is not found. The `release`
+bench still runs two transients in one deck; its figures come from the first 15 us after `pd`
+falls, before the search has decided anything that they depend on.
