@@ -92,6 +92,13 @@ starts at its load current and `in` steps from VGS1 to `ref`. The sense fires 0.
 The figures are the worse of 80 uA at gain 1 and 1 uA at gain 8, with the photodiode's junction,
 from `signoff sim` on the schematic.
 
+In the dark at gain 8 the wake is held with the specification's photodiode (`benches/dark.sp`)
+and with a 1 GOhm photodiode with its junction (`benches/dark_junction.sp`), the output band
+being gain x 10 nA. Both meet their rows at every corner on the schematic: wake 13.0 to 13.5 us,
+error 0.045 to 0.31 mV. With the gigaohm photodiode and no input pedestal, M1 carries almost
+nothing, so the output is near zero and `in` still sits about 0.1 V below `ref` at 20 us at tt,
+ss_cold and ff_cold, which the output band cannot show.
+
 | Phase | Cycles at 2 MHz | Time |
 |---|---|---|
 | Reset synchroniser after `pd` falls | 2 | 1.0 us |

@@ -263,6 +263,11 @@ it goes.
 path on `gate`, so the operating point was singular. The real core has one through S_hold and the
 second stage.
 
+**A second transient in one dark deck.** The first `dark` deck ran both photodiodes, one
+transient after the other with `alterparam` and `reset`; the second always kept trim code 31
+against 33, whichever photodiode it carried, and read 0.80 to 0.94 mV against 0.6. Fix: a deck for
+each photodiode (`dark`, `dark_junction`); see `doc/attempts/dark_error.md`.
+
 ## Mirror layout
 
 **Latch-up tap distance.** Magic's full rules gave 18 LU.2 errors: cascode islands near the

@@ -47,5 +47,5 @@ The specification's photodiode runs in `benches/dark.sp` and the one with its ju
 | ff_hot | 33, 0.070 mV | 33, 0.080 mV |
 
 What the first transient leaves behind in the cosimulated controller is not found. The `release`
-bench still runs two transients in one deck; its figures come from the first 15 us after `pd`
-falls, before the search has decided anything that they depend on.
+bench still runs two transients in one deck: its bounds on `in` are hundreds of millivolts wide,
+and a code two steps off moves `in` by about 1 mV.
