@@ -187,12 +187,13 @@ XMi2p cmp ninv1 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.5
 XMi2n cmp ninv1 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * M1 diode-connected in power-down and until the bias sense fires, so the photocurrent keeps a path
-* long for low leakage into in, wide so 80 uA at ss_cold drops about 0.1 V: at w=4 the drop was 0.4 V
-* and put in at 1.15 V before the release
+* Long for low leakage into in, and wide: the first switches, w=2 and w=4, dropped 0.4 V at 80 uA
+* and ss_cold, and put in at 1.15 V before the release.
 XMhn sense wokenb gate vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=2 ad=0.58 as=1.16 pd=4.58 ps=9.16
 XMhp sense woken gate vdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 
 * hold amplifier, calibration only: the main first stage's pair and load on in and ref, at a 4 uA tail
+* Its tail waits for the hand-over too, or it pulls hold1 and vpark down while Cc charges.
 XMhts holds henb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMht holdt ibias holds vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMht2 holdt ibias holds vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -207,7 +208,7 @@ XMhq hold1 pdi gate vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd
 * Park hold1 and Cc's top plate on vpark until the bias sense fires, so Cc holds the hold stage's
 * balanced charge at the hand-over; in power-down all three rest on gate through XMhq.
 XMhpk hold1 wokenb vpark vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* wide, so Cc takes its charge within about 0.2 us of the bias waking; l=0.5 keeps its leakage into ntop in run low
+* wide, so Cc takes its charge before the hand-over; l=0.5 keeps its leakage into ntop in run low
 XMnpk ntop wokenb vpark vss sky130_fd_pr__nfet_01v8 w=8 l=0.5 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMhk hold1 run vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
