@@ -21,9 +21,10 @@ Vrounds rounds 0 0
 Rround rounds rounding 1k
 
 * real bias; its amplifier output feeds the first-stage load below
-Xbias vdd 0 pd ib_amp ib_dac ib_cas bias
+Xbias vdd 0 pd ib_amp ib_dac ib_cas ib_ped bias
 XMamp ib_amp ib_amp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMcas ib_cas ib_cas vdd vdd sky130_fd_pr__pfet_01v8 w=5 l=0.5 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMped ib_ped ib_ped vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 
 * DAC under test
 Xdac vdd 0 pd ref ib_dac t5 t4 t3 t2 t1 t0 rounding dacp dacn trim_dac

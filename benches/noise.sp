@@ -52,11 +52,12 @@ Vs0s s0s 0 {vdd}
 Rs0 s0s s0 1k
 
 * analog core laid out here, so the bench reaches node 1 (trimp)
-Xbias vdd 0 pd ib_amp ib_dac ib_cas bias
+Xbias vdd 0 pd ib_amp ib_dac ib_cas ib_ped bias
 Xamp vdd 0 pd cal crst in ref gate ib_amp trimp trimn cmp amp
 Xdac vdd 0 pd ref ib_dac t5 t4 t3 t2 t1 t0 rounding trimp trimn trim_dac
 Xcas vdd 0 pd ib_cas ref gate s3 s2 s1 s0 cas3 cas2 cas1 cas0 cascode_bias
 Xmirror in gate out cas3 cas2 cas1 cas0 0 mirror
+Xped vdd 0 pd ib_ped in out s3 s2 s1 s0 pedestal
 
 * the core's estimated wire loads
 Cwin in 0 20f
@@ -67,6 +68,7 @@ Cwtrimn trimn 0 3f
 Cwamp ib_amp 0 10f
 Cwdac ib_dac 0 10f
 Cwcas ib_cas 0 10f
+Cwped ib_ped 0 10f
 
 * test current into node 1
 Itest 0 trimp dc 0 ac 0

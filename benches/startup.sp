@@ -5,9 +5,10 @@ Vdda vdda 0 pwl(0 0 100u {vdd})
 Vloada vloada 0 pwl(0 0 100u {vdd})
 Vpda pdsa 0 0
 Rpda pdsa pda 1k
-Xba vdda 0 pda iampa idaca icasa bias
+Xba vdda 0 pda iampa idaca icasa ipeda bias
 XLampa iampa iampa vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdaca idaca idaca vdda vdda sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XLpeda ipeda ipeda vdda vdda sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 * reference for the cascode servo
 Vrefa refa 0 {vref}
 Xca vdda 0 pda icasa refa gatea sa sa sa sa cas3a cas2a cas1a cas0a cascode_bias
@@ -21,9 +22,10 @@ Vddb vddb 0 {vdd}
 Vloadb vloadb 0 {vdd}
 Vpdb pdsb 0 pwl(0 {vdd} 100u {vdd} 100.002u 0)
 Rpdb pdsb pdb 1k
-Xbb vddb 0 pdb iampb idacb icasb bias
+Xbb vddb 0 pdb iampb idacb icasb ipedb bias
 XLampb iampb iampb vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdacb idacb idacb vddb vddb sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XLpedb ipedb ipedb vddb vddb sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 Vrefb refb 0 {vref}
 Xcb vddb 0 pdb icasb refb gateb sb sb sb sb cas3b cas2b cas1b cas0b cascode_bias
 Rsb vddb sb 1k

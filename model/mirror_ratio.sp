@@ -13,9 +13,10 @@ Vterm vterm 0 {vterm}
 Vpd pd 0 0
 
 * bias for the cascode gate servo, its other outputs held near their diode level
-Xbias vdd 0 pd ib_amp ib_dac ib_cas bias
+Xbias vdd 0 pd ib_amp ib_dac ib_cas ib_ped bias
 Vamp ib_amp 0 0.9
 Vdac ib_dac 0 0.9
+Vped ib_ped 0 0.9
 
 * input current into in, as from the photodiode
 Iin vdd in 1u

@@ -1,6 +1,6 @@
 * Constant-gm bias
 
-.subckt bias vdd vss pd ib_amp ib_dac ib_cas
+.subckt bias vdd vss pd ib_amp ib_dac ib_cas ib_ped
 * power-down inverters
 XMipn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMipp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
@@ -74,6 +74,11 @@ XMo2c ib_dac vnc o2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 XMo2 o2 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo3c ib_cas vnc o3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo3 o3 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+* pedestal line, two units: 1.6 uA at ss cold, so the pedestal keeps 1.3 uA with 10% to spare
+XMo4c_1 ib_ped vnc o4_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo4_1 o4_1 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo4c_2 ib_ped vnc o4_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMo4_2 o4_2 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 
 * start-up sense
 * Compare a 0.35 to 1 uA long-channel load with twice the core current through a

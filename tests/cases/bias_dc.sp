@@ -6,9 +6,10 @@ Rpd pds pd 1k
 Vload vload 0 {vdd}
 Vbias vdd vddbias 0
 Vcasb vdd vddcas 0
-Xb vddbias 0 pd iamp idac icas bias
+Xb vddbias 0 pd iamp idac icas iped bias
 XLamp iamp iamp vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XLdac idac idac vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+XLped iped iped vdd vdd sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
 Vref ref 0 0.3
 Xc vddcas 0 pd icas ref gate ss ss ss ss cas3 cas2 cas1 cas0 cascode_bias
 Rs vdd ss 1k
