@@ -1,4 +1,4 @@
-* Comparator noise in calibration, estimated from .noise
+* Comparator and input noise, estimated from .noise
 
 .include spice/vga_core.spice
 
@@ -12,7 +12,7 @@ Vpdc vpdc 0 {vpdc}
 Vterm vterm 0 {vterm}
 
 * photodiode
-Ipd vpdc in {ipd}
+Ipd vpdc in dc {ipd} ac 0
 Rshunt in vpdc 1meg
 Cpd in vpdc 5p
 
@@ -73,6 +73,10 @@ Cwped ib_ped 0 10f
 * test current into node 1
 Itest 0 trimp dc 0 ac 0
 
+* copy of the load resistor, alone, for its own noise
+Iloadcopy 0 loadcopy dc 0 ac 0
+XRloadcopy loadcopy 0 0 sky130_fd_pr__res_high_po w=1 l=14.2
+
 .option sparse
 .csparam supply={vdd}
 .control
@@ -112,5 +116,37 @@ noise v(trimp) Itest dec 20 100 666.7k
 let comparator_noise_uv = 1e6 * inoise_total * $volts_per_amp
 echo "The noise figure is an estimate from .noise; transient runs are noiseless."
 echo "comparator_noise_uv = $&comparator_noise_uv"
+
+* back to run, 1 uA at gain 8, with the pedestal in
+alter Vcals dc = 0
+alter Itest dc = 0
+op
+let run_error = 1e3 * (v(in) - v(ref))
+echo "run: in - ref $&run_error mV, pedestal and photodiode into M1"
+
+* current gain at 100 kHz
+alter Ipd acmag = 1
+ac lin 1 100k 100k
+let gain_100k = abs(i(vmeas))
+set gain_at_100k = "$&gain_100k"
+echo "current gain at 100 kHz $gain_at_100k"
+alter Ipd acmag = 0
+
+* input-referred noise at 100 kHz, with the load's own noise
+noise v(out) Ipd lin 1 100k 100k
+let total_input = inoise_spectrum
+set total_input_noise = "$&total_input"
+
+* noise current of the load alone
+noise v(loadcopy) Iloadcopy lin 1 100k 100k
+let load_current = inoise_spectrum
+set load_current_noise = "$&load_current"
+
+* Remove the load's share, which is the ADC's termination and not the amplifier's.
+let load_input = $load_current_noise / $gain_at_100k
+let input_noise_pa = 1e12 * sqrt($total_input_noise^2 - load_input^2)
+echo "input noise with the load $total_input_noise A/sqrt(Hz), load share $&load_input A/sqrt(Hz)"
+echo "The input noise is an estimate from .noise at one frequency."
+echo "input_noise_pa = $&input_noise_pa"
 .endc
 .end

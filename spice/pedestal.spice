@@ -45,23 +45,26 @@ XMf0p off0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58
 XMf0n off0 on0 vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * reference cell on two bias units, the same as a cancel cell
-* The cascode's drain drives the mains' gates and Rb below it gives the cascode gate,
-* so the bias sink on ibias sets both and the mains keep about 0.2 V across them.
+* The cascode's drain drives the mains' gates and Rb below it gives the cascode gate, so the
+* bias sink on ibias sets both lines and the mains keep their Vdsat with margin.
+* Rd, 29 kOhm: 60 mV of degeneration at tt, for matching and noise, within the cancel's headroom
 XRdr vdd rs vss sky130_fd_pr__res_high_po w=0.35 l=28
+* main, 48 um2 for matching, gm/I about 12 at 2 uA so its thermal noise stays low
 XMr rd mg rs rs sky130_fd_pr__pfet_01v8 w=12 l=4 nf=12 ad=1.74 as=2.03 pd=15.48 ps=18.06
+* cascode, short and wide: Vdsat 0.08 to 0.12 V
 XMrc mg ibias rd rd sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* 29 kOhm: 60 mV at tt, above the mains' excess over the cascodes' VSG at every corner
-XRb mg ibias vss sky130_fd_pr__res_high_po w=0.35 l=28
+* 72 kOhm, 0.15 V at tt: at 29 kOhm the mains fell out of saturation at ss_cold
+XRb mg ibias vss sky130_fd_pr__res_high_po w=0.35 l=70
 
 * power-down pull-up, mains off, then ibias follows through Rb
 XMpu mg pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* pedestal into in, 13 fingers against the cells' 12, so k is 1/13
-* Its degeneration is 12/13 of a cell's, so every finger carries the same current.
-* Rd drops 60 mV and the main runs at gm/I about 12: with the 0.42 V of the cancel's
-* headroom this is as much degeneration and overdrive as the cells can take.
-* Long fingers keep its flicker noise below its thermal noise at 100 kHz.
+* pedestal into in, 13 fingers against a cell's 12, so k is 1/13
+* Its Rd is 12/13 of a cell's, so each finger carries a cell finger's current and k holds
+* over corners; the mains' 48 um2 and the degeneration hold it under mismatch.
 XRdp vdd ps vss sky130_fd_pr__res_high_po w=0.35 l=25.85
+* main, long and degenerated, moderate to strong inversion: as much overdrive and degeneration
+* as the cancel cells' 0.42 V of headroom allows, since they must be its copies
 XMp pd1 mg ps ps sky130_fd_pr__pfet_01v8 w=13 l=4 nf=13 ad=2.03 as=2.03 pd=18.06 ps=18.06
 * small cascode, so in gains only about 3 fF
 XMpc in ibias pd1 pd1 sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58

@@ -29,7 +29,8 @@ holds it until the next power-down.
         +-- hold amp, S_hold -- gate (calibration)        | (gate)         |
         M1 (gate)           comparator: replica stage,    +-------+--------+
         vss                 auto-zeroed buffer                 vss
-  bias (constant gm, start-up) -> amp, trim_dac, cascode_bias
+  bias (constant gm, start-up) -> amp, trim_dac, cascode_bias, pedestal
+  pedestal: I_ped into in; (1 - k) x gain x I_ped into out, k = 1/13, switched with the segments
   vga_ctrl (SystemVerilog in d_cosim, 2 MHz): pd synchroniser, wait, SAR, park, settle, gain decode, ready
 ```
 
@@ -54,11 +55,12 @@ unknown state until the next `pd` pulse.
 
 | Block | File | Contents |
 |---|---|---|
-| `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up; 4 uA to the amplifier, 1 uA to the DAC and the cascode bias |
+| `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up; 4 uA to the amplifier, 1 uA to the DAC and the cascode bias, 2 uA to the pedestal |
 | `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator |
 | `trim_dac` | `spice/trim_dac.spice` | 6-bit current trim: units at 32 times the step with dividers, unit line driven inside a reference loop on `ref` across 510 kOhm, unary top bits, rounding cell |
 | `cascode_bias` | `spice/cascode_bias.spice` | replica unit and cascode on `gate`, servo holding its bottom drain at `ref`, four segment switches |
 | `mirror` | `spice/mirror.spice`, `layout/mirror.py` | M1 and eight units with their cascodes, drawn in common centroid |
+| `pedestal` | `spice/pedestal.spice` | degenerated, wide-swing cascoded PMOS cells: a pedestal of 13/12 of a cell into `in`, one cancel cell a gain unit into `out`, switched on its cascode gate with the segments |
 | `vga_core` | `spice/vga_core.spice` | all analog blocks |
 | `vga` | `spice/vga.spice` | `vga_core` and the controller through d_cosim |
 | `vga_ctrl` | `rtl/vga_ctrl.sv` | reset synchroniser, wait, SAR with rounding, park cycle, settle count, gain decode |
@@ -152,6 +154,41 @@ quiescent current does not include the controller, which runs in d_cosim and dra
 `vdd` there; the `flow` bench's power report of the routed controller at tt gives 5.6 uW at 2 MHz
 (about 3.1 uA from 1.8 V), beside the core's 116.7 uA. The comparator noise is an estimate from `.noise`, since ngspice's devices are
 silent in transient runs.
+
+## Input pedestal
+
+The mirror can only sink current, so with no light and a photodiode of gigaohms M1 would carry
+almost nothing and the loop would lose its gain. The `pedestal` block feeds a constant I_ped of
+about 2.3 uA into `in` at tt, so M1 never runs below it, and a PMOS cancel array at `out` takes
+back (1 - k) times the gain times I_ped, with k = 1/13. The dark output is then a small sink, about
+gain x I_ped / 13, and the gain, taken as a slope, is unchanged.
+
+Every current comes from one cell: a 29 kOhm res_high_po, a degenerated PMOS of 12 fingers of
+1 by 4 um and a wide-swing cascode. The reference cell carries two bias units from `ib_ped`; its
+cascode's drain drives the mains' gates and a 72 kOhm Rb below it sets the cascode gate line. The
+pedestal is the same cell with 13 fingers and 12/13 of the degeneration, and the cancel has one cell
+a gain unit, switched on its cascode gate with `s0` to `s3` (1, 1, 2 and 4 cells). In power-down the
+mains' gate is pulled to `vdd` and nothing flows.
+
+The figures below come from `signoff sim signoff/vga.toml BENCH` at each corner, on the schematic
+with the mirror extracted.
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
+|---|---|---|---|---|---|---|
+| I_ped, uA | 2.27 | 1.73 | 2.50 | 2.20 | 3.15 | `pedestal` |
+| k, % | 7.60 | 7.66 | 7.75 | 7.60 | 7.59 | `pedestal` |
+| Headroom the cancel needs to stay within 1%, V | 0.28 | 0.24 | 0.33 | 0.25 | 0.35 | `pedestal` |
+| Dark output at gain 8, worst photodiode, uA | 1.37 | 1.06 | 3.94 | 1.32 | 4.30 | `dark_op` |
+| Input noise at 100 kHz, gain 8, 1 uA, pA/sqrt(Hz) | 2.52 | 2.32 | 2.67 | 2.46 | 2.76 | `noise` |
+
+At the slow corners 1.62 V and `out` at 1.2 V leave the cancel 0.42 V. The `dark_op` bench solves the
+operating point at gain 8 with code 32 and no light for two photodiodes: one of 5 pF with its
+junction and a 1 GOhm shunt, and the specification's. The gigaohm one gives the lower output.
+Over 20 mismatch samples at tt the dark output runs from 0.89 to 1.99 uA (sigma 0.31 uA), a sink in
+every sample. The input noise is an estimate from `.noise`; it takes the 5 kOhm load's own noise
+out. The same bench with the pedestal taken out, run by hand at tt, gives 1.91 pA/sqrt(Hz), so the
+pedestal, with M1 and the units carrying I_ped more, adds about 1.6 pA/sqrt(Hz) in quadrature. The dark output grows when hot
+because the junction's dark current, times the gain, adds to it.
 
 ## Calibration error
 

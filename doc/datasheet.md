@@ -37,7 +37,10 @@ Hold `pd` high while the supply rises, then release it. The controller waits fou
 the bias, the trim DAC and the hold loop, searches six bits in two cycles each with the rounding cell
 on, parks the amplifier for one cycle, closes the loop and raises `ready` eight cycles later. The
 trim holds until the next power-down. You may change the gain at any time; the segments follow two
-clock edges later. The output current is the input current times the gain while `ready` is high.
+clock edges later. The output current is the input current times the gain while `ready` is high,
+plus a small dark sink of about the gain times I_ped / 13 (1.4 uA at gain 8, tt), left on purpose
+by the pedestal's cancel so that the output never sources current. The gain rows take the gain as
+a slope, which removes it.
 
 Supply-ramp rule: `pd` must be high from the start of the supply ramp until the supply is valid.
 The controller has no power-on reset of its own. The `power_on` bench ramps the supply over 10 us
@@ -120,7 +123,7 @@ reported figure with no limit.
 
 | Part | Current | Source |
 |---|---|---|
-| Analog core, calibrated, no input, tt | 116.7 uA | `supply` bench, schematic |
+| Analog core, calibrated, no input, gain 8, tt | 138.4 uA, of which 21.7 uA for the pedestal, its cancel and its bias line | `supply` bench, schematic |
 | Analog core in power-down | 6.6 nA at tt, 185 nA at ff_hot | `supply` bench, schematic |
 | Controller at 2 MHz, tt | 5.6 uW, about 3.1 uA at 1.8 V | `flow` bench: OpenSTA `report_power` on the routed controller with its extracted parasitics, clock at 2 MHz, inputs at 0.1 transitions a cycle |
 

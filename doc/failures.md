@@ -63,6 +63,18 @@ the rest. Fix: a pair of W/L 4 and 150 kOhm, which took `dac_wake` at ss_cold fr
 **Empty summing node.** At code 0 or 63 one summing node carried no current, fell below the
 output and leaked for microseconds. Fix: one keeper unit on each node.
 
+## Pedestal
+
+**Model bin error.** A pfet of w=4 l=4 nf=4 stops ngspice at ss_cold ("Vsat at current
+temperature is not positive"), and one of w=2 l=8 nf=2 with "Pclm is not positive". Fix: the
+cells' mains use w=12 l=4 nf=12, which every corner accepts.
+
+**Mains out of saturation at ss_cold.** With a 29 kOhm Rb the cells' cascode gate sat 49 mV below
+the mains' gate at ss_cold, so the mains had 93 mV across them against a Vdsat of 119 mV. The
+cancel then lost 1% of its current at `out` = 1.16 V and needed 0.46 V of headroom, against the
+0.42 V that 1.62 V and 1.2 V leave (`pedestal` bench). Fix: Rb of 72 kOhm, and the cancel holds
+within 1% down to 0.24 V of headroom at ss_cold and 0.33 V at ss_hot.
+
 ## Amplifier
 
 **Reset level of node 1.** The second stage's gate sits about 90 mV above the load's diode node at
