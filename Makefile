@@ -63,7 +63,7 @@ logic: logic-build
 	python3 benches/reset.py
 
 # Each block's shortest bench at the crossings of the ranges, outside CI
-CROSSING_BENCHES ?= startup dac_wake comparator gain loop dac_loop vcas_loop hold_loop wake
+CROSSING_BENCHES ?= startup dac_wake comparator gain loop dac_loop vcas_loop hold_loop wake pedestal dark_op
 CROSSING_CORNERS ?= ss_cold ff_hot_low_supply ss_rc_low ff_rc_high
 crossings: cosim layout
 	@mkdir -p build/crossings

@@ -170,8 +170,12 @@ pedestal is the same cell with 13 fingers and 12/13 of the degeneration, and the
 a gain unit, switched on its cascode gate with `s0` to `s3` (1, 1, 2 and 4 cells). In power-down the
 mains' gate is pulled to `vdd` and nothing flows.
 
+The block adds one small cascode drain, about 3 fF, on `in` and nothing on `gate` or node 1. The
+loop's phase margin at ss_cold moves from 55.64 to 55.45 deg only because M1 carries I_ped more at
+full scale, and the quiescent current at tt rises from 116.7 to 138.4 uA at gain 8.
+
 The figures below come from `signoff sim signoff/vga.toml BENCH` at each corner, on the schematic
-with the mirror extracted.
+(the mirror extracted in the benches that hold it).
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot | Bench |
 |---|---|---|---|---|---|---|
