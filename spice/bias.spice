@@ -74,7 +74,7 @@ XMo2c ib_dac vnc o2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=
 XMo2 o2 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo3c ib_cas vnc o3 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo3 o3 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
-* pedestal line, two units: 1.6 uA at ss cold, so the pedestal keeps 1.3 uA with 10% to spare
+* pedestal line, two units: 1.6 uA at ss cold still gives a pedestal of 1.7 uA, above 1.3 uA
 XMo4c_1 ib_ped vnc o4_1 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo4_1 o4_1 vng vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
 XMo4c_2 ib_ped vnc o4_2 vss sky130_fd_pr__nfet_01v8 w=10 l=1 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16

@@ -112,5 +112,5 @@ XMo0 k0 on0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=
 
 * estimated wire loads of the gate lines
 Cwmg mg vss 30f
-Cwcg ibias vss 30f
+Cwibias ibias vss 30f
 .ends
