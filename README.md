@@ -194,6 +194,18 @@ out. The same bench with the pedestal taken out, run by hand at tt, gives 1.91 p
 pedestal, with M1 and the units carrying I_ped more, adds about 1.6 pA/sqrt(Hz) in quadrature. The dark output grows when hot
 because the junction's dark current, times the gain, adds to it.
 
+The specification's rows were solved again with the pedestal in, each with `signoff sim` at the
+corners named; the next full sign-off run replaces the results table above.
+
+| Row | Figure with the pedestal | Before | Limit |
+|---|---|---|---|
+| `phase_margin` | 55.45 deg at ss_cold, 62.5 to 72.1 deg at the other corners | 55.64 deg at ss_cold | at least 55 |
+| `gain_accuracy` | 0.20% at ff_hot, 0.13 to 0.18% elsewhere | 0.19% at ff_hot | at most 3% |
+| `bandwidth` | 1.58 MHz at ss_hot, 1.63 at ff_hot, 1.91 to 2.76 elsewhere | 1.28 MHz at ff_hot | at least 1 MHz |
+| `compliance` | 0.14% at ss_cold | 0.11% | at most 1% |
+| `quiescent` | 138.4 uA at tt, gain 8 | 116.7 uA | at most 160 uA |
+| `wake_time` | 13.0 us at tt and ss_cold, 13.5 us at ff_hot | 13.5 us at tt | at most 15 us |
+
 ## Calibration error
 
 The `wake` bench holds the code that the search found and solves three operating points in the same
