@@ -1,7 +1,7 @@
 #!/usr/bin/env python3
 # Bench measurements
 
-"""Loop margins by Tian's method, settling and wake-up figures from ngspice wrdata files."""
+"""Loop margins by Tian's method, settling, wake-up, step peak and pulse charge figures from ngspice wrdata files."""
 
 import argparse
 import cmath
@@ -356,6 +356,115 @@ def wake_command(arguments):
     print(f"tran_error_mv = {abs(tail_error) * 1e3:.5f}")
 
 
+
+# Large steps and pulses
+
+def flag_spans(times, flags, threshold=0.5):
+    """Start and end times of the spans where any flag lies above threshold."""
+    spans = []
+    start = None
+    for k, time in enumerate(times):
+        on = any(flag[k] > threshold for flag in flags)
+        if on and start is None:
+            start = time
+        elif not on and start is not None:
+            spans.append((start, time))
+            start = None
+    if start is not None:
+        spans.append((start, times[-1]))
+    return spans
+
+
+def path_exit(times, flags, step, stop):
+    """Time after step at which the large-error path last turns off before stop, or None."""
+    ends = [end for begin, end in flag_spans(times, flags) if step <= end <= stop and begin < stop]
+    return ends[-1] - step if ends else None
+
+
+def peaks_command(arguments):
+    rows = read_table(locate(arguments.file))
+    times, (output, node, high, low) = columns(rows, 4)
+    if len(arguments.final_files) != len(arguments.steps):
+        raise MeasureError("give one final file for each step")
+
+    # input node over the whole run
+    print(f"in_max_v = {max(node):.5f}")
+    print(f"in_min_v = {min(node):.5f}")
+
+    # output peak and the path's exit after each step
+    worst = None
+    figures = []
+    for number, (step, stop) in enumerate(arguments.steps, 1):
+        final = final_value(locate(arguments.final_files[number - 1]))
+        peak = overshoot(times, output, step, stop, final)
+        report = f"step at {step * 1e6:.2f} us: final {final * 1e6:.4g} uA, overshoot {peak * 100:.2f}%"
+        exit_time = path_exit(times, [high, low], step, stop)
+        if exit_time is None:
+            report += ", path not on"
+        else:
+            after = step + exit_time + arguments.after
+            error = value_at(times, node, min(after, stop)) - arguments.reference
+            report += f", path off at {exit_time * 1e6:.3f} us, input error {error * 1e3:.2f} mV 1 us later"
+            figures.append(f"step{number}_exit_us = {exit_time * 1e6:.4f}")
+            figures.append(f"step{number}_exit_error_mv = {abs(error) * 1e3:.4f}")
+        print(report, file=sys.stderr)
+        worst = peak if worst is None else max(worst, peak)
+    print(f"overshoot_pct = {worst * 100:.4f}")
+    for figure in figures:
+        print(figure)
+
+
+def charge(times, values, start, stop):
+    """Integral over [start, stop] by the trapezoid rule."""
+    return average(times, values, start, stop) * (stop - start)
+
+
+def pulse_case(text):
+    """FILE:GAIN:CURRENT for one run of light pulses."""
+    parts = text.split(":")
+    if len(parts) != 3:
+        raise argparse.ArgumentTypeError(f"not FILE:GAIN:CURRENT: {text!r}")
+    try:
+        gain, current = float(parts[1]), float(parts[2])
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"not FILE:GAIN:CURRENT: {text!r}") from None
+    if gain <= 0 or current <= 0:
+        raise argparse.ArgumentTypeError(f"gain and current must be positive: {text!r}")
+    return parts[0], gain, current
+
+
+def pulse_errors(times, output, first, period, count, width, gain, current, dark_window):
+    """Charge error of each period against gain x pulse charge, the dark output's charge removed."""
+    dark = average(times, output, first - dark_window, first)
+    expected = gain * current * width
+    errors = []
+    for number in range(count):
+        start = first + number * period
+        signal = charge(times, output, start, start + period) - dark * period
+        errors.append((signal - expected) / expected)
+    return dark, expected, errors
+
+
+def pulse_command(arguments):
+    worst = None
+    highest = None
+    lowest = None
+    for path, gain, current in arguments.cases:
+        times, (output, node) = columns(read_table(locate(path)), 2)
+        dark, expected, errors = pulse_errors(times, output, arguments.first, arguments.period, arguments.count,
+                                              arguments.width, gain, current, arguments.dark_window)
+        print(f"{path}: {current * 1e6:g} uA at gain {gain:g}, dark output {dark * 1e6:.4f} uA, "
+              f"pulse charge {expected * 1e12:.3f} pC, errors "
+              + ", ".join(f"{error * 100:.3f}%" for error in errors), file=sys.stderr)
+        inside = [node[k] for k, time in enumerate(times) if time >= arguments.first]
+        worst = max([abs(error) for error in errors] + ([worst] if worst is not None else []))
+        highest = max(inside) if highest is None else max(highest, max(inside))
+        lowest = min(inside) if lowest is None else min(lowest, min(inside))
+    print(f"charge_error_pct = {worst * 100:.4f}")
+    print(f"in_max_v = {highest:.5f}")
+    print(f"in_min_v = {lowest:.5f}")
+
+
 def window(text):
     start, stop = (float(word) for word in text.split(","))
     return start, stop
@@ -397,6 +506,23 @@ def main(argv=None):
     wake.add_argument("--ready-threshold", type=float, default=0.8)
     wake.add_argument("--cal-threshold", type=float, default=0.8)
     wake.set_defaults(run=wake_command)
+
+    peaks = commands.add_parser("peaks", help="input node's extremes, output overshoot, large-error path exit")
+    peaks.add_argument("file", help="output, input node, and the path's two flags (1 while on)")
+    peaks.add_argument("steps", nargs="+", type=window, help="step time and end of its level, as t0,t1")
+    peaks.add_argument("--final-files", nargs="+", required=True, help="static output of each step")
+    peaks.add_argument("--reference", type=float, default=0.3, help="the input node's reference, V")
+    peaks.add_argument("--after", type=float, default=1e-6, help="time after the exit to read the input error")
+    peaks.set_defaults(run=peaks_command)
+
+    pulse = commands.add_parser("pulse", help="worst charge error of light pulses against gain x pulse charge")
+    pulse.add_argument("cases", nargs="+", type=pulse_case, help="FILE:GAIN:CURRENT, the file holding output and input node")
+    pulse.add_argument("--first", type=float, required=True, help="start of the first period, s")
+    pulse.add_argument("--period", type=float, default=10e-6)
+    pulse.add_argument("--count", type=int, default=4)
+    pulse.add_argument("--width", type=float, default=2.1e-6, help="pulse charge over its current: the flat top and one edge, s")
+    pulse.add_argument("--dark-window", type=float, default=2e-6, help="dark average before the first period, s")
+    pulse.set_defaults(run=pulse_command)
 
     arguments = parser.parse_args(argv)
     try:

@@ -1,6 +1,7 @@
-* Settling after large light steps at gains 1 and 8
+* Settling and peaks after large light steps at gains 1 and 8
 
 .include spice/vga_core.spice
+.include benches/photodiode.spice
 
 .param code=32 ipd=80u gsel=1
 
@@ -14,8 +15,7 @@ Vterm vterm 0 {vterm}
 * photodiode: gain 1 steps, then gain 8 steps from 20 us, the last to 10% of full scale
 Ipd vpdc in dc {ipd} pwl(0 8u 5u 8u 5.1u 80u 10u 80u 10.1u 0 15u 0 15.1u 80u 20u 80u 20.1u 1u
 + 25u 1u 25.1u 10u 30u 10u 30.1u 0 35u 0 35.1u 10u 40u 10u 40.1u 0 45u 0 45.1u 1u)
-Rshunt in vpdc 1meg
-Cpd in vpdc 5p
+Xpd in vpdc photodiode area=1 rshunt=1meg
 
 * load to the ADC
 Vmeas out outm 0
@@ -54,14 +54,23 @@ Rs0 s0s s0 1k
 
 Xcore vdd 0 in ref out pd cal crst rounding t5 t4 t3 t2 t1 t0 s3 s2 s1 s0 cmp gate gate vga_core
 
+.csparam supply={vdd}
+
 .control
 set num_threads=1
-save i(vmeas) v(in) v(ref)
+save i(vmeas) v(in) v(ref) v(xcore.xamp.large_high_off) v(xcore.xamp.large_low_off)
 tran 5n 50u
 let output = -i(vmeas)
 let error = v(in) - v(ref)
 wrdata step.txt output error
 echo "step run written"
+
+* input node and the large-error path's flags, 1 while on
+let input = v(in)
+let high_on = 1 - v(xcore.xamp.large_high_off) / supply
+let low_on = 1 - v(xcore.xamp.large_low_off) / supply
+wrdata step_large.txt output input high_on low_on
+echo "step peaks written"
 
 * Solve the static output of each measured level, so settling is read against its final
 * value rather than the end of a level that the loop's slow mode still moves.
@@ -82,6 +91,23 @@ reset
 op
 let static_output = -i(vmeas)
 wrdata step_final_gain8_low.txt static_output
+
+* no light and the first level, for the peaks of the falls
+alterparam ipd = 0
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain8_dark.txt static_output
+alterparam gsel = 1
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain1_dark.txt static_output
+alterparam ipd = 8e-6
+reset
+op
+let static_output = -i(vmeas)
+wrdata step_final_gain1_first.txt static_output
 echo "step static levels written"
 .endc
 .end

@@ -214,8 +214,6 @@ XMxe2 xx2 xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 
 * boost into the tail, 50 times the excess
 XMxb1 tail xx1 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
 XMxb2 tail xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
-* The same side also pulls gate up, since the second-stage load alone limits a rising gate.
-XMxu gate xx2 vdd vdd sky130_fd_pr__pfet_01v8 w=50 l=0.5 nf=5 ad=7.25 as=8.7 pd=52.9 ps=63.5
 
 * Slew assist on the Miller node. A large step leaves Cc short of the gate's new level, and Cc
 * then charges through Rz alone with a 1.6 us time constant, holding in off ref for several us.
@@ -292,6 +290,71 @@ XMyk2 yx2 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 * boost devices into the tail, long so a full swing of their gates gives 10 to 60 uA
 XMyb1 holdt yx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMyb2 holdt yx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* Large-error path, run only. A window detector on in - ref with a tail of its own adds current
+* to node 1 past about 60 mV of error and lets go below about 25 mV, so gate moves at the second
+* stage's full rate within a few ns, while Rz carries the step and Cc integrates it.
+* Each side's excess over five eighths of the tail sets the push; 1 uA more added on the same
+* side once it is on gives the hysteresis. Off, each push device has its gate on its rail.
+* tail, fourteen units for 12 uA at its low drain voltage, switched in run
+* The tail's mirror has a diode of its own: its gate on the bias line would lower the pole of the
+* second-stage load's gate and take 0.5 deg of the loop's phase margin.
+XMlnb large_pbias large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlpd1 large_pbias large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlpd2 large_pbias large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlts large_switch runb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMlt large_tail large_pbias large_switch vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=64.76 ps=74.02
+
+* detector pair in strong inversion, so the push grows over about 0.3 V of error
+XMla large_low sense large_tail large_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlb large_high ref large_tail large_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* thresholds, 7.6 uA a side from a 2 uA diode: about 60 mV on the pair's 12 uA
+* Short sinks: a sink in triode holds its side at vss, and a long one's channel loads it with 0.2 pF.
+* Each ratio is repeated units, since fingers of the same width do not give the ratio in the kit's models.
+XMlbs large_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMlbd large_bias large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl1 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl2 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl3 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl4 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh1 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh2 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh3 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh4 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* excess diodes
+XMldl large_low large_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMldh large_high large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* on flags, tripped near the diodes' threshold: a weak pull-up against a stronger pull-down
+XMlfpl large_low_off large_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlfnl large_low_off large_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlfph large_high_off large_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlfnh large_high_off large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hysteresis, 1 uA into the side that is on
+XMlhl large_low_hold ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlwl large_low large_low_off large_low_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlhh large_high_hold ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMlwh large_high large_high_off large_high_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* hold both sides off outside run
+XMlcl large_low runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlch large_high runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* in above ref: sink from node 1, twice the excess, so gate rises
+XMloh1 trimp large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMloh2 trimp large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* in below ref: source into node 1, twice the excess through a PMOS mirror, so gate falls
+* Narrow PMOS devices: node 1 has no phase margin to spare for their drains.
+XMlml large_mirror large_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlpl large_mirror large_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlol1 trimp large_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlol2 trimp large_mirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* pull the mirror to vdd outside run
+XMlul large_mirror run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * estimated wire loads
 Cwgate gate vss 30f

@@ -396,3 +396,175 @@ def test_settle_refuses_bad_figure_name(tmp_path, name):
     write_rows(path, step_rows([(0, 1.0), (2e-6, 10.0)], 1e-6, 40e-6))
     with pytest.raises(SystemExit):
         measure.main(["settle", path, "2e-6,40e-6", "--figure", name])
+
+
+# Peaks of large steps
+
+def peak_rows(steps, stop, flags=(), points=8000):
+    """Second-order output steps, input node at 0.3 V with a bump after each step, path flags."""
+    root = math.sqrt(1 - 0.25)
+    omega = 2e6 * math.pi
+    rows = []
+    for k in range(points + 1):
+        time = stop * k / points
+        level = steps[0][1]
+        node = 0.3
+        for start, target, bump in steps[1:]:
+            if time >= start:
+                elapsed = time - start
+                response = 1 - math.exp(-0.5 * omega * elapsed) * (
+                    math.cos(omega * root * elapsed) + 0.5 / root * math.sin(omega * root * elapsed))
+                level = level + (target - level) * response
+                if elapsed < 1e-6:
+                    node = 0.3 + bump * math.sin(math.pi * elapsed / 1e-6)
+        high = 1.0 if any(begin <= time < end for side, begin, end in flags if side == "high") else 0.0
+        low = 1.0 if any(begin <= time < end for side, begin, end in flags if side == "low") else 0.0
+        rows.append([time, level, time, node, time, high, time, low])
+    return rows
+
+
+def peak_figures(tmp_path, rows, steps, finals):
+    path = os.path.join(tmp_path, "large.txt")
+    write_rows(path, rows)
+    files = []
+    for number, value in enumerate(finals):
+        name = os.path.join(tmp_path, f"final{number}.txt")
+        write_final(name, value)
+        files.append(name)
+    return measure.main(["peaks", path] + steps + ["--final-files"] + files)
+
+
+@pytest.mark.parametrize("order", [(1.0, 10.0, 1.0), (10.0, 1.0, 10.0)])
+def test_peaks_worst_overshoot_and_node_extremes(tmp_path, capsys, order):
+    first, second, third = order
+    steps = [(0, first, 0), (2e-6, second, 0.2 if second > first else -0.15),
+             (12e-6, third, 0.2 if third > second else -0.15)]
+    rows = peak_rows(steps, 22e-6)
+    assert peak_figures(tmp_path, rows, ["2e-6,12e-6", "12e-6,22e-6"], [second, third]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    # damping 0.5 overshoots by 16.3% in either direction; the node swings 0.2 V up and 0.15 V down
+    assert float(printed["overshoot_pct"]) == pytest.approx(16.30, rel=0.01)
+    assert float(printed["in_max_v"]) == pytest.approx(0.5, abs=1e-3)
+    assert float(printed["in_min_v"]) == pytest.approx(0.15, abs=1e-3)
+    assert "step1_exit_us" not in printed
+
+
+def test_peaks_worst_of_unequal_overshoots(tmp_path, capsys):
+    # a final value 0.5 short of the level makes that step's overshoot the worst, on either step
+    steps = [(0, 1.0, 0), (2e-6, 10.0, 0.1), (12e-6, 1.0, -0.1)]
+    rows = peak_rows(steps, 22e-6)
+    for finals in ([9.5, 1.0], [10.0, 1.5]):
+        assert peak_figures(tmp_path, rows, ["2e-6,12e-6", "12e-6,22e-6"], finals) == 0
+        printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+        # peak 9 x 16.3% beyond the level, plus 0.5, over a step of 8.5
+        expected = (9 * 0.1630 + 0.5) / 8.5
+        assert float(printed["overshoot_pct"]) == pytest.approx(expected * 100, rel=0.01)
+
+
+def test_peaks_exit_time_and_later_error(tmp_path, capsys):
+    # high side on from 2.05 to 2.45 us, low side from 12.05 to 12.8 us
+    steps = [(0, 1.0, 0), (2e-6, 10.0, 0.2), (12e-6, 1.0, -0.15)]
+    rows = peak_rows(steps, 22e-6, flags=[("high", 2.05e-6, 2.45e-6), ("low", 12.05e-6, 12.8e-6)])
+    assert peak_figures(tmp_path, rows, ["2e-6,12e-6", "12e-6,22e-6"], [10.0, 1.0]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["step1_exit_us"]) == pytest.approx(0.45, abs=0.01)
+    assert float(printed["step2_exit_us"]) == pytest.approx(0.8, abs=0.01)
+    # 1 us after the exit the node's bump is over
+    assert float(printed["step1_exit_error_mv"]) == pytest.approx(0.0, abs=1e-6)
+
+
+def test_peaks_fails_on_three_vectors(tmp_path):
+    rows = [row[:6] for row in peak_rows([(0, 1.0, 0), (2e-6, 10.0, 0.1)], 12e-6)]
+    assert peak_figures(tmp_path, rows, ["2e-6,12e-6"], [10.0]) == 1
+
+
+def test_peaks_fails_without_final_for_each_step(tmp_path):
+    rows = peak_rows([(0, 1.0, 0), (2e-6, 10.0, 0.1)], 12e-6)
+    assert peak_figures(tmp_path, rows, ["2e-6,7e-6", "7e-6,12e-6"], [10.0]) == 1
+
+
+def test_peaks_fails_on_garbled_file(tmp_path):
+    path = os.path.join(tmp_path, "large.txt")
+    with open(path, "w") as handle:
+        handle.write("0 1 0 0.3 0 0 0 0\n1e-6 1 1e-6 x 1e-6 0 1e-6 0\n")
+    final = os.path.join(tmp_path, "final.txt")
+    write_final(final, 1.0)
+    assert measure.main(["peaks", path, "0,1e-6", "--final-files", final]) == 1
+
+
+# Charge of light pulses
+
+def pulse_rows(gain, current, dark, lost, node_low=0.25, node_high=0.4, first=5e-6, points=20000):
+    """Output of four trapezoid pulses from first, 10 us apart, with a share lost from the second."""
+    rows = []
+    stop = first + 40e-6
+    for k in range(points + 1):
+        time = stop * k / points
+        light = 0.0
+        node = 0.3
+        for number in range(4):
+            start = first + number * 10e-6
+            elapsed = time - start
+            share = 1 - lost if number == 1 else 1.0
+            if 0 <= elapsed < 0.1e-6:
+                light = share * current * elapsed / 0.1e-6
+                node = node_high
+            elif 0.1e-6 <= elapsed < 2.1e-6:
+                light = share * current
+            elif 2.1e-6 <= elapsed < 2.2e-6:
+                light = share * current * (2.2e-6 - elapsed) / 0.1e-6
+                node = node_low
+        rows.append([time, dark + gain * light, time, node])
+    return rows
+
+
+def pulse_figures(tmp_path, cases):
+    arguments = ["pulse"]
+    for number, (rows, gain, current) in enumerate(cases):
+        path = os.path.join(tmp_path, f"pulse{number}.txt")
+        write_rows(path, rows)
+        arguments.append(f"{path}:{gain:g}:{current:g}")
+    return measure.main(arguments + ["--first", "5e-6"])
+
+
+@pytest.mark.parametrize("lost", [0.02, -0.03])
+def test_pulse_charge_error_with_dark_output(tmp_path, capsys, lost):
+    assert pulse_figures(tmp_path, [(pulse_rows(8, 5e-6, 2.4e-6, lost), 8, 5e-6)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["charge_error_pct"]) == pytest.approx(abs(lost) * 100, rel=0.02)
+    assert float(printed["in_max_v"]) == pytest.approx(0.4)
+    assert float(printed["in_min_v"]) == pytest.approx(0.25)
+
+
+def test_pulse_wrong_gain_is_caught(tmp_path, capsys):
+    # an output at gain 4 read as gain 8 is half the charge
+    assert pulse_figures(tmp_path, [(pulse_rows(4, 5e-6, 0.0, 0.0), 8, 5e-6)]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["charge_error_pct"]) == pytest.approx(50.0, rel=0.01)
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_pulse_worst_of_runs_in_either_order(tmp_path, capsys, order):
+    cases = [(pulse_rows(1, 40e-6, 0.3e-6, 0.01, node_low=0.12), 1, 40e-6),
+             (pulse_rows(1, 80e-6, 0.3e-6, 0.03, node_high=0.5), 1, 80e-6)]
+    if order:
+        cases.reverse()
+    assert pulse_figures(tmp_path, cases) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.split("\n") if " = " in line)
+    assert float(printed["charge_error_pct"]) == pytest.approx(3.0, rel=0.02)
+    assert float(printed["in_max_v"]) == pytest.approx(0.5)
+    assert float(printed["in_min_v"]) == pytest.approx(0.12)
+
+
+@pytest.mark.parametrize("case", ["pulse.txt", "pulse.txt:8", "pulse.txt:eight:5e-6", "pulse.txt:8:-5e-6"])
+def test_pulse_refuses_bad_case(tmp_path, case):
+    with pytest.raises(SystemExit):
+        measure.main(["pulse", os.path.join(tmp_path, case), "--first", "5e-6"])
+
+
+def test_pulse_fails_on_missing_or_short_file(tmp_path):
+    assert measure.main(["pulse", os.path.join(tmp_path, "none.txt") + ":8:5e-6", "--first", "5e-6"]) == 1
+    rows = [row for row in pulse_rows(8, 5e-6, 0.0, 0.0) if row[0] < 30e-6]
+    path = os.path.join(tmp_path, "short.txt")
+    write_rows(path, rows)
+    assert measure.main(["pulse", path + ":8:5e-6", "--first", "5e-6"]) == 1
