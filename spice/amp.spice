@@ -291,23 +291,27 @@ XMyk2 yx2 cen vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 p
 XMyb1 holdt yx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMyb2 holdt yx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* Large-error path, run only. A window detector on in - ref with a tail of its own adds current
-* to node 1 past about 60 mV of error and lets go below about 25 mV, so gate moves at the second
-* stage's full rate within a few ns, while Rz carries the step and Cc integrates it.
-* Each side's excess over five eighths of the tail sets the push; 1 uA more added on the same
-* side once it is on gives the hysteresis. Off, each push device has its gate on its rail.
-* tail, fourteen units for 12 uA at its low drain voltage, switched in run
+* Large-error path, run only. A window detector on in - ref with a tail of its own pushes current
+* into node 1 past a threshold of some 60 mV of error and lets go some 35 mV lower, so gate moves
+* at the second stage's full rate while Rz carries the push and Cc integrates it. It senses only
+* in and ref: nothing connects in to gate, and the amplifier never senses its own output.
+* Each side's excess over two thirds of the tail sets the push; 1 uA more added on the same side
+* once it is on gives the hysteresis. Off, each push device has its gate on its rail.
+* tail, 12 uA from twelve 1 uA units, run only
 * The tail's mirror has a diode of its own: its gate on the bias line would lower the pole of the
 * second-stage load's gate and take 0.5 deg of the loop's phase margin.
-XMlnb large_pbias large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlnb large_pbias large_bias large_pbias_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlns large_pbias_source run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* off outside run through its diode, so no switch takes the tail's headroom
+XMlpu large_pbias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlpd1 large_pbias large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMlpd2 large_pbias large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlts large_switch runb vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=0.15 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMlt large_tail large_pbias large_switch vdd sky130_fd_pr__pfet_01v8 w=56 l=2 nf=14 ad=8.12 as=9.28 pd=64.76 ps=74.02
+XMlt large_tail large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.96 as=8.12 pd=55.5 ps=64.76
 
-* detector pair in strong inversion, so the push grows over about 0.3 V of error
-XMla large_low sense large_tail large_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlb large_high ref large_tail large_tail sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* detector pair in strong inversion, so the push grows over about 0.25 V of error; wide enough to
+* sense in up to about 0.5 V at ss_cold
+XMla large_low sense large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+XMlb large_high ref large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
 * thresholds, 7.6 uA a side from a 2 uA diode: about 60 mV on the pair's 12 uA
 * Short sinks: a sink in triode holds its side at vss, and a long one's channel loads it with 0.2 pF.
@@ -342,6 +346,15 @@ XMlwh large_high large_high_off large_high_hold vdd sky130_fd_pr__pfet_01v8 w=1 
 * hold both sides off outside run
 XMlcl large_low runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlch large_high runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* Escape for in far above ref. Past about 0.45 V at ss_cold the detector pair and the first stage
+* run out of headroom and let go, and the photodiode's junction then holds in there for good.
+* An NMOS on in feeds the high side directly, from a threshold voltage up.
+XMle1 large_escape sense large_escape_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMle2 large_escape_source run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMled large_escape large_escape vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMleo1 large_high large_escape vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMleo2 large_high large_escape vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * in above ref: sink from node 1, twice the excess, so gate rises
 XMloh1 trimp large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58

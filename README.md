@@ -55,7 +55,7 @@ unknown state until the next `pd` pulse.
 | Block | File | Contents |
 |---|---|---|
 | `bias` | `spice/bias.spice` | constant-gm core with wide-swing cascode mirrors and start-up; 4 uA to the amplifier, 1 uA to the DAC and the cascode bias |
-| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator |
+| `amp` | `spice/amp.spice` | input pair with slew boost, mirror load, 80 uA second stage, Cc and Rz, large-error path on node 1, switches, hold amplifier with S_hold, replica stage, auto-zeroed comparator |
 | `trim_dac` | `spice/trim_dac.spice` | 6-bit current trim: units at 32 times the step with dividers, unit line driven inside a reference loop on `ref` across 510 kOhm, unary top bits, rounding cell |
 | `cascode_bias` | `spice/cascode_bias.spice` | replica unit and cascode on `gate`, servo holding its bottom drain at `ref`, four segment switches |
 | `mirror` | `spice/mirror.spice`, `layout/mirror.py` | M1 and eight units with their cascodes, drawn in common centroid |

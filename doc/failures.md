@@ -198,6 +198,46 @@ transient one at ss_cold. Fix: a keeper sinks 6 to 23 pA from that node, a thous
 2 uV) at ff_cold, ff_hot and ss_hot, and ff_cold now reads 0.0459 mV against 0.05
 (`signoff sim`, `comparator` bench). See `doc/attempts/operating_point.md`.
 
+**Large-error path: thresholds off by the kit's fingers.** The window detector's 10 uA threshold
+sinks and its tail were first drawn as multi-finger devices against single-finger diodes, and read
+6.1 uA and 10.5 uA instead of 10 and 12 uA (`signoff sim`, `step` bench, tt), so the path never
+turned on. Fix: each ratio is repeated single units, as elsewhere in the amplifier.
+
+**Large-error path: slow threshold node.** The path's first sinks (w=20 l=2) sat in triode at the
+side's node and loaded it with about 0.2 pF of channel, so the side took 80 ns to reach its diode's
+threshold. Fix: short sinks of w=1 l=0.5.
+
+**Large-error path: limit cycle.** With a pair near weak inversion and five times the excess into
+node 1, the path swung node 1 between 0.3 and 0.9 V at 40 MHz through a full-scale step at tt, and
+at twice the excess it still rang at 25 ns. Fix: a pair in strong inversion (w=4 l=1), whose push
+grows over about 0.3 V of error, at twice the excess.
+
+**Slew boost kicks gate after the path.** The boost's 50 um devices turn on about 200 ns into a
+step, after the path has already moved gate, and the boost's own pull-up on gate (XMxu) then lifted
+the output to 2.4 times its final value. Fix: XMxu is removed; the boost's tail and the assist stay.
+Holding the boost off while the path was on cut the gain-1 overshoot to 6% but left the input
+20 to 40 mV off for 3 us and missed `step_settling`; it was not kept.
+
+**Phase margin from the path's tail.** Its 56 um tail on the amplifier's bias line took the
+margin at ss_cold from 55.64 to 54.95 degrees, below the 55 of the row, while its four devices
+on node 1 cost about 0.1 degree. The bias line also drives the second-stage load's gate. Fix: the
+tail's mirror has a diode of its own, fed from the path's NMOS threshold line: 55.45 degrees.
+
+**Input held near 1 V at ss_cold.** With the photodiode's junction, a full-scale rise at ss_cold
+lifted `in` past about 0.45 V before the loop reacted, where the first stage's and the detector's
+PMOS pairs have no headroom left at 1.62 V; the junction then carried the light and `in` stayed at
+1.19 V with the output at 8 uA for the rest of the level. Fix: an NMOS on `in` feeds the high side
+of the detector from its threshold voltage up, so the path pulls `in` back, and the detector pair
+is twice as wide with no switch above its tail (the tail's diode is pulled up outside run instead).
+`in` still peaks at 0.76 V at ss_cold, which is open (`signoff/pending`).
+
+**Transient fallback in the step bench at ss_cold.** With the first path, the `step` bench's
+operating points for 80 uA at gain 1 and for 10 uA at gain 8 at ss_cold found no solution by gmin
+or source stepping and fell back to transient ones, which rested with `in` near 1 V and the output
+at 8.3 uA: the state of the note above. A `.nodeset` of `in` and the detector's sides did not help.
+Fix: the same as above; with the wider pair and no tail switch every operating point of the `step`
+bench converges at the five corners.
+
 ## Benches
 
 **Compliance sweep at ss_cold.** The DC sweep of the output at gain 1 and 80 uA found no operating

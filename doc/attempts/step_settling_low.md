@@ -41,3 +41,11 @@ The sink was kept.
 (4.56 us) and ff_hot, with the assist at sixteen times. Meeting the row needs a faster loop at
 1 uA, which the main loop's phase margin at full scale and the zero that serves the whole input
 range do not leave room for in this architecture.
+
+## Rerun with the large-error path
+
+With the photodiode's junction and the large-error path (the circuit of `step_overshoot.md`), the
+rise to 1 uA at gain 8 stays below the path's threshold (its input peaks 66 to 76 mV above `ref`, the
+path does not turn on), so the slow mode still governs it: not settled within the 5 us level at tt,
+4.59 us at ff_cold, 3.91 us at ff_hot, 1.56 us at ss_cold and 1.37 us at ss_hot (`signoff sim`,
+`step`, every corner).

@@ -1,0 +1,29 @@
+# Input node's peak on light steps
+
+The `step_in_max` row holds `in` at or below 0.55 V over the whole `step` bench, so the photodiode's
+junction never carries the light, and `pulse_in_max` does the same over the `pulse` bench. Both are
+missed. Figures are from `signoff sim` on the schematic, by hand outside CI.
+
+## Why it is hard
+
+A full-scale rise from no light at 100 ns lifts `in` by 0.25 V in about 70 ns with nothing sunk, so
+`gate` must climb from below threshold within that time. At ss_cold the detector's and the first
+stage's PMOS pairs run out of headroom with `in` near 0.45 to 0.5 V, and past that only the escape
+device acts.
+
+## Attempt 1: the path as first built
+
+A 12 uA window detector pushing into node 1 (see `step_overshoot.md`): 0.99 V at tt on the rise from
+no light to 80 uA, 1.19 V at ss_cold, where `in` then stayed for the whole level.
+
+## Attempt 2: thresholds at two thirds, twice the excess
+
+0.567 V at tt, 0.95 V at ss_cold with the escape device added; 0.51 V at ss_hot, 0.49 V at ff_hot.
+With the push at once the excess `in` reached 1.00 V at tt; at four times the excess the loop rang.
+
+## Attempt 3: a wider pair and no switch above the tail
+
+0.597 V at tt, 0.763 V at ss_cold, 0.531 V at ss_hot, 0.619 V at ff_cold, 0.498 V at ff_hot (`step`);
+the `pulse` bench's figures are in `signoff/pending`. The worst case at every corner is the rise
+from no light to 80 uA at gain 1. The next step is a first stage and detector with headroom for `in`
+up to 0.6 V at 1.62 V, for example an NMOS pair for the high side fed from a level-shifted `in`.
