@@ -292,11 +292,12 @@ XMyb1 holdt yx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMyb2 holdt yx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Large-error path, run only. A window detector on in - ref with a tail of its own pushes current
-* into node 1 past a threshold of some 60 mV of error and lets go some 35 mV lower, so gate moves
-* at the second stage's full rate while Rz carries the push and Cc integrates it. It senses only
+* into node 1 past some 90 mV of error and lets go near 55 mV (tt), so gate moves at the second
+* stage's full rate while Rz carries the push and Cc integrates it. It senses only
 * in and ref: nothing connects in to gate, and the amplifier never senses its own output.
 * Each side's excess over two thirds of the tail sets the push; 1 uA more added on the same side
-* once it is on gives the hysteresis. Off, each push device has its gate on its rail.
+* once it is on gives the hysteresis. Off, each push device's gate is held near its rail by the
+* side's threshold sink in triode.
 * tail, 12 uA from twelve 1 uA units, run only
 * The tail's mirror has a diode of its own: its gate on the bias line would lower the pole of the
 * second-stage load's gate and take 0.5 deg of the loop's phase margin.
@@ -313,7 +314,7 @@ XMlt large_tail large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.
 XMla large_low sense large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMlb large_high ref large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* thresholds, 7.6 uA a side from a 2 uA diode: about 60 mV on the pair's 12 uA
+* thresholds, 7.6 uA a side from a 2 uA diode, two thirds of the tail
 * Short sinks: a sink in triode holds its side at vss, and a long one's channel loads it with 0.2 pF.
 * Each ratio is repeated units, since fingers of the same width do not give the ratio in the kit's models.
 XMlbs large_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
