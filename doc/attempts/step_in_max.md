@@ -27,3 +27,11 @@ With the push at once the excess `in` reached 1.00 V at tt; at four times the ex
 the `pulse` bench's figures are in `signoff/pending`. The worst case at every corner is the rise
 from no light to 80 uA at gain 1. The next step is a first stage and detector with headroom for `in`
 up to 0.6 V at 1.62 V, for example an NMOS pair for the high side fed from a level-shifted `in`.
+
+## Mismatch run
+
+Over 20 samples at tt (`signoff sim --samples 20`) `in` peaks at 0.49 to 0.74 V and falls to 0.006 to
+0.20 V. The detector's thresholds spread with its pair (w=8 l=1) and its 1.9 uA threshold units: in
+sample 16 the low side turns on late and `in` falls to 6 mV on the fall from 80 uA at gain 1, and in
+sample 8 the high side barely turns on for the gain-8 rises. Larger threshold units and pair, at the
+cost of the detector's speed, are the next step.
