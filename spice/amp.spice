@@ -333,16 +333,18 @@ XMyb1 holdt yx1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 
 XMyb2 holdt yx2 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * Large-error path, run only. A window detector on in - ref with a tail of its own pushes current
-* into node 1 past some 90 mV of error and lets go near 55 mV (tt), so gate moves at the second
-* stage's full rate while Rz carries the push and Cc integrates it. It senses only
-* in and ref: nothing connects in to gate, and the amplifier never senses its own output.
-* Each side's excess over two thirds of the tail sets the push; 1 uA more added on the same side
-* once it is on gives the hysteresis. Off, each push device's gate is held near its rail by the
-* side's threshold sink in triode.
+* into node 1 past some 90 mV of error (tt), so gate moves at the second stage's full rate while
+* Rz carries the push and Cc integrates it. It senses only in and ref: nothing connects in to
+* gate, and the amplifier never senses its own output.
+* Each side's excess over two thirds of the tail sets the push, so the push fades to nothing at
+* the threshold and the exit leaves gate where it is. Off, each push device's gate is held near its
+* rail by the side's threshold sink in triode.
+* No hysteresis: 1 uA added to a side once on made the push jump by 2 uA at entry and exit, and
+* each jump moved gate by 46 mV through Rz, enough to trip the other side in a 10 MHz relay cycle.
 * tail, 12 uA from twelve 1 uA units, run only
 * The tail's mirror has a diode of its own: its gate on the bias line would lower the pole of the
 * second-stage load's gate and take 0.5 deg of the loop's phase margin.
-XMlnb large_pbias large_bias large_pbias_source vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlnb large_pbias large_bias large_pbias_source vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMlns large_pbias_source run vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * off outside run through its diode, so no switch takes the tail's headroom
 XMlpu large_pbias run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -355,35 +357,34 @@ XMlt large_tail large_pbias vdd vdd sky130_fd_pr__pfet_01v8 w=48 l=2 nf=12 ad=6.
 XMla large_low sense large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 XMlb large_high ref large_tail large_tail sky130_fd_pr__pfet_01v8 w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
 
-* thresholds, 7.6 uA a side from a 2 uA diode, two thirds of the tail
-* Short sinks: a sink in triode holds its side at vss, and a long one's channel loads it with 0.2 pF.
+* thresholds, four 2 uA units a side from a 2 uA diode, two thirds of the tail
+* l=2 puts the units in strong inversion: at l=0.5 their mismatch spread a threshold by about
+* 50 mV, and in some samples a side sat on at balance or let go near 25 mV. Narrow, so a sink in
+* triode still loads its side with under 0.1 pF; the 0.2 pF of w=20 l=2 sinks slowed the side.
 * Each ratio is repeated units, since fingers of the same width do not give the ratio in the kit's models.
 XMlbs large_bias ibias vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=2 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-XMlbd large_bias large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkl1 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkl2 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkl3 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkl4 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkh1 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkh2 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkh3 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlkh4 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlbd large_bias large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl1 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl2 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl3 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkl4 large_low large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh1 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh2 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh3 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMlkh4 large_high large_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * excess diodes
 XMldl large_low large_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMldh large_high large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* on flags, tripped near the diodes' threshold: a weak pull-up against a stronger pull-down
-XMlfpl large_low_off large_low vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* on flags for the benches, a copy of each excess against a bleed of about 26 nA
+XMlfpl large_low_off ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlfnl large_low_off large_low vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlfph large_high_off large_high vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlfph large_high_off ibias vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMlfnh large_high_off large_high vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-
-* hysteresis, 1 uA into the side that is on
-XMlhl large_low_hold ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlwl large_low large_low_off large_low_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMlhh large_high_hold ibias vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMlwh large_high large_high_off large_high_hold vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* hold the flags off outside run, where the bleed may be off
+XMlrl large_low_off run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XMlrh large_high_off run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * hold both sides off outside run
 XMlcl large_low runb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42

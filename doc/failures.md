@@ -276,6 +276,16 @@ at 8.3 uA: the state of the note above. A `.nodeset` of `in` and the detector's 
 Fix: the same as above; with the wider pair and no tail switch every operating point of the `step`
 bench converges at the five corners.
 
+**Step settling lost in the mismatch run.** With the large-error path in, 6 of 20 samples at tt
+did not settle within their 5 us level (`step`, `--samples 20`). In the worst ones the path and the
+loop fell into a relay cycle near 10 MHz: the 1 uA hysteresis current made the push jump by 2 uA at
+entry and exit, which moved `gate` by 46 mV through Rz, enough to trip the other side. The
+detector's threshold sinks (w=1 l=0.5) spread each threshold by about 50 mV, so in some samples a
+side sat on at balance and in others let go near 25 mV. A flag tripped on a current copy of the
+excess alone did not help (sample 4 then cycled for the whole level). Fix: no hysteresis, so the
+push fades to nothing at the threshold, and threshold units of w=1 l=2 in strong inversion: the 20
+samples settle in 0.82 to 2.08 us.
+
 ## Benches
 
 **Compliance sweep at ss_cold.** The DC sweep of the output at gain 1 and 80 uA found no operating

@@ -55,3 +55,33 @@ Attempt 2 without the hold, with the tail on a diode of its own, an NMOS escape 
 
 The next step is a push that hands over to a charge move on Cc of Cc times the `gate` step,
 counted rather than timed, so that `gate` holds its level when the push ends.
+
+## Attempt 4: flags on a current copy of the excess
+
+Each flag compares a copy of its side's excess with a 26 nA bleed, so the 1 uA hysteresis is
+dropped only once the push has faded to some 50 nA and the exit leaves `gate` where it is. At tt the
+worst overshoot fell from 66.6% to 50.8% (the gain-8 rise at 25 us) and `step_settling` read 2.03 us,
+but the entry still jumped by 2 uA of push: over 20 samples at tt, sample 4 fell into a 10 MHz relay
+cycle between the two sides for its whole level, and 4 samples missed 3 us. Not kept.
+
+## Attempt 5: no hysteresis
+
+The hold currents are removed, so the push is each side's excess alone, with no jump at entry or
+exit. At tt: worst overshoot 43.1%, `step_settling` 1.43 us, `in` 0.113 to 0.540 V. Over 20 samples
+at tt, 2 missed 3 us: sample 16's high side sat on at balance and sample 8's let go near 25 mV,
+where the path and the loop rang for 2.5 us. The thresholds' spread, not the exit, was left.
+
+## Attempt 6: threshold units in strong inversion (kept)
+
+Attempt 5 with the threshold diode, its eight sinks and the tail's mirror device at w=1 l=2
+instead of w=1 l=0.5 (`signoff sim`, `step`):
+
+| Run | settle_us | overshoot_pct | in_max_v | in_min_v |
+|---|---|---|---|---|
+| tt | 1.44 | 43.0 | 0.528 | 0.119 |
+| tt, 20 samples | 0.82 to 2.08 | 39.0 to 77.1 | 0.476 to 0.638 | 0.063 to 0.156 |
+
+The overshoot left is the entry: the push arrives within 20 ns and moves `gate` by up to 0.2 V through
+Rz before Cc holds any of it, and the output peaks some 25 ns later. The next step is a push whose
+share through Rz shrinks as Cc takes the charge, for example part of the push straight into Cc's
+top plate.
