@@ -42,3 +42,21 @@ of its level and `step_settling` read 4.1 us, so it was not kept.
 
 The next step is the same as for the overshoot: a path whose exit leaves `gate` where it is, so the
 loop has no cycle to fall into at full scale.
+
+## Attempt 4: the path with no hysteresis and strong-inversion thresholds
+
+The path's push now fades to nothing at its threshold, so its exit leaves `gate` where it is, and
+its threshold units are w=1 l=2 (`step_overshoot.md`, attempt 6). The limit cycle at full scale is
+gone: each pulse's error repeats within 0.1%, and the 80 uA pulses are still worst (`signoff sim`,
+`pulse`, every corner):
+
+| Corner | charge_error_pct | 5 uA, gain 8 | 40 uA, gain 1 | 80 uA, gain 1 | in_max_v | in_min_v |
+|---|---|---|---|---|---|---|
+| tt | 1.76 | 0.42 | 0.75 | 1.76 | 0.545 | 0.131 |
+| ss_cold | 2.46 | 0.43 | 1.13 | 2.46 | 0.764 | 0.159 |
+| ss_hot | 3.23 | 1.10 | 0.89 | 3.23 | 0.541 | 0.117 |
+| ff_cold | 1.06 | 0.04 | 0.65 | 1.06 | 0.515 | 0.149 |
+| ff_hot | 1.69 | 0.20 | 0.78 | 1.69 | 0.498 | 0.130 |
+
+What is left is the copy error while `in` stands above `ref` after the path lets go, and at ss_cold
+the headroom of the PMOS pairs.

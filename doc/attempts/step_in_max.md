@@ -35,3 +35,11 @@ Over 20 samples at tt (`signoff sim --samples 20`) `in` peaks at 0.49 to 0.74 V 
 sample 16 the low side turns on late and `in` falls to 6 mV on the fall from 80 uA at gain 1, and in
 sample 8 the high side barely turns on for the gain-8 rises. Larger threshold units and pair, at the
 cost of the detector's speed, are the next step.
+
+## With no hysteresis and strong-inversion thresholds
+
+The path's threshold units moved to w=1 l=2 and its hysteresis was removed for the settling row
+(`step_overshoot.md`, attempt 6). `step` at every corner: `in` peaks at 0.739 V at ss_cold, 0.528 V at
+tt, 0.525 V at ss_hot, 0.502 V at ff_cold and 0.498 V at ff_hot, and falls to 0.105 V at worst
+(ss_hot). Over 20 samples at tt it runs from 0.063 to 0.638 V: the thresholds spread less, but
+without the 1 uA hold each side pushes 2 uA less, and the falls from 80 uA reach lower.

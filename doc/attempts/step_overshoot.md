@@ -85,3 +85,13 @@ The overshoot left is the entry: the push arrives within 20 ns and moves `gate` 
 Rz before Cc holds any of it, and the output peaks some 25 ns later. The next step is a push whose
 share through Rz shrinks as Cc takes the charge, for example part of the push straight into Cc's
 top plate.
+
+## Attempt 7: half the high side's push straight into Cc
+
+One of the two high-side push devices was moved from node 1 to Cc's top plate, so half the push
+charges Cc with no step through Rz. At tt the worst overshoot rose to 96.4% (the gain-8 rise at
+35 us) and `in` peaked at 0.687 V: with half the fast push `gate` reached its level later, the error
+grew larger, and the boost and the assist then pushed harder. Not kept.
+
+The next step is to shape the push in time rather than in place: full at entry, then fading as Cc
+takes the charge, for example by a slow copy of the push subtracted at node 1.
