@@ -352,7 +352,7 @@ before it was built. The cases below held. Rows 30 to 34 name work that is still
      - Full-scale light steps drive ``in`` to 2.62 V and the output to 2.4 to 2.8 times its final
        value; the settling row reads only the settling time.
      - high
-     - Large-error path on node 1 with hysteresis; the slew assist's charge bounded; peaks judged.
+     - Large-error path on node 1; peaks judged. The slew assist's charge is not bounded yet.
      - ``step`` bench with the photodiode's junction; rows ``step_in_max``, ``step_in_min``,
        ``step_overshoot`` and their mismatch rows
    * - 30
@@ -406,7 +406,8 @@ before it was built. The cases below held. Rows 30 to 34 name work that is still
        opens.
      - high
      - Nothing in run connects ``in`` to ``gate``; the large-error path acts on node 1 and exits on
-       its own test with hysteresis.
+       its own threshold. Its push fades to nothing at the threshold: a hysteresis current made
+       the push jump at entry and exit and set off relay cycles in mismatch samples.
      - ``step`` bench, the path's exit time and the input error 1 us after it (reported)
    * - 38
      - Waiting for the second-stage load alone still lets the hold stage pull ``gate`` down 0.05 to

@@ -17,21 +17,23 @@ SystemVerilog controller at 2 MHz sets the trim through a current DAC in the fir
 holds it until the next power-down.
 
 ```
-  vpdc                                                     vterm
-   |                                                         |
- [Ipd | 5 pF | 1 MOhm]                               5 kOhm res_high_po
-   |                                                         |
-   in --+-- S_sense --(+)                                   out -- 2 pF
-        |             amp: pair, load, second stage --+-- gate    |
+  vpdc               vdd                                    vdd               vterm
+   |                  |                                      |                  |
+ [Ipd | 5 pF |     pedestal                            cancel, (1 - k)     5 kOhm res_high_po
+  1 MOhm]           I_ped                              x gain x I_ped           |
+   |                  |                                      |                  |
+   in --+-------------+                                     out ---------------+-- 2 pF
+        +-- S_sense --(+)                                    |
+        |             amp: pair, load, second stage --+-- gate
   ref --+-- S_ref ----(+) (calibration)               |   +-------+--------+
   ref --+-------------(-)   Cc-Rz from node 1 to gate-+   | cascodes       |<- cas0..3 <- cascode_bias
         |                   trimp/trimn <- trim_dac       | units 1,1,2,4  |   (replica servo on ref)
-        +-- hold amp, S_hold -- gate (calibration)        | (gate)         |
-        M1 (gate)           comparator: replica stage,    +-------+--------+
-        vss                 auto-zeroed buffer                 vss
+        +-- large-error path: window on in - ref -> node 1 (run)  (gate)   |
+        +-- hold amp, S_hold -- gate (calibration)        +-------+--------+
+        M1 (gate)           comparator: replica stage,             vss
+        vss                 auto-zeroed buffer; bias sense -> release hand-over
   bias (constant gm, start-up) -> amp, trim_dac, cascode_bias, pedestal
-  pedestal: I_ped into in; (1 - k) x gain x I_ped into out, k = 1/13, switched with the segments
-  vga_ctrl (SystemVerilog in d_cosim, 2 MHz): pd synchroniser, wait, SAR, park, settle, gain decode, ready
+  vga_ctrl (SystemVerilog in d_cosim, 2 MHz): pd synchroniser, wait, SAR, park, settle, gain filter, ready
 ```
 
 ## Pins
@@ -274,6 +276,7 @@ that it is a deliberate test bug. The run must show each one caught.
 | The amplifier's Rz drawn at a tenth of its length, which also moves the model's mid-band gain and pole | `tests/faults/amp_rz_tenth_length.patch` | row `bandwidth` (`signoff/vga.toml`) |
 | The controller leaves the rounding cell on when `cal` falls | `tests/faults/ctrl_rounding_held.patch` | row `logic_bench` (`signoff/vga.toml`) |
 | The hold second stage enabled from `cal` and `pd` alone, before its load has current | `tests/faults/release_sequencing_undone.patch` | row `release_in_max` at ss_cold (`signoff/vga.toml`) |
+| The controller decodes the gain pins after a third synchroniser stage, with no equal-read filter | `tests/faults/ctrl_gain_unfiltered.patch` | row `logic_bench` (`signoff/vga.toml`) |
 
 ## Using it
 
