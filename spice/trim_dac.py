@@ -27,7 +27,7 @@ def inverter(name, out, inp):
             pfet(f"i{name}p", out, inp, "vdd", 0.84, 0.5)]
 
 
-UNIT = (0.5, 5)       # unit: moderate to strong inversion at about 73 nA
+UNIT = (1, 10)       # unit: moderate to strong inversion at about 73 nA, 10 um2 for the mid-scale step
 DIVIDER = (1, 1)      # divider leg, wide enough to escape the narrow-width threshold rise
 DIVIDE = 32           # summing-node current over delivered current
 
@@ -86,8 +86,8 @@ def write():
     add(pfet("vp2", "vcs", "ibias", "vdd", 2, 2))
     add(nfet("vd", "vcs", "vcs", "vss", 1, 2))
     add(nfet("bc", "vcas", "vcs", "vss", 1, 2))
-    add("* line diode, about 2.5 uA: its gm sets the line pole near 5 MHz")
-    add(pfet("ld", "line", "line", "vdd", 16, 1))
+    add("* line diode, about 2.5 uA at the units' gate voltage")
+    add(pfet("ld", "line", "line", "vdd", 10, 1))
     add(pfet("lu", "line", "pdb", "vdd", 0.42, 1))
     add("* cascode gate diode, strong inversion: the units keep 0.3 to 0.5 V across them")
     add(pfet("cb", "vcas", "vcas", "ncb", 0.5, 6))

@@ -370,3 +370,12 @@ zero. Fix: the benches reduce the bits with XOR and compare with `1'bx`.
 **Nearest code at a step's midpoint.** Near a step's midpoint the model's 30 uV comparator flip
 error makes either code equally good, and the first runs failed there. Fix: a margin of 0.1 mV of
 error difference, twice the comparator row's limit, printed whenever it is used.
+
+## Trim DAC
+
+**Mid-scale step in a mismatch sample.** With new mismatch draws, one sample at ff_hot stepped
+0.91 mV from code 31 to 32, where every unit changes summing node, and the search kept the code
+below with 0.63 mV of error against the 0.42 mV noiseless share. Fix: the units are 1 by 10 um
+instead of 0.5 by 5 um, and the line diode w=10 instead of 16 so the line keeps its current; the
+worst error over those 10 samples is 0.21 mV (`signoff sim`, `wake`, ff_hot). The DAC's wake is
+slower, which `doc/attempts/dac_wake.md` records.

@@ -35,3 +35,15 @@ dominant-pole capacitor in place of 0.35 pF restores 63.9 to 81.7 degrees at eve
 `dac_wake` 1.18 us at ss_cold and 1.27 us at ss_hot (0.74 to 0.96 us elsewhere), with the loop's
 margin met. The search starts 2 us after `pd` falls, so the controller's timing holds with the
 slower DAC, and the `wake` bench finds the nearest code at ss_cold.
+
+## Larger units for the mid-scale step
+
+A mismatch sample at ff_hot drawn after the pedestal and the large-error path came in had a step of
+0.91 mV from code 31 to 32 against about 0.5 mV elsewhere, and the search kept code 31 with a
+0.63 mV error (`cal_error_ff_hot_mismatch`, 0.42 mV, `signoff sim` with 10 samples at ff_hot). The
+step from 31 to 32 swaps all 63 units between the summing nodes, so its spread is that of the units.
+The units went from 0.5 by 5 um to 1 by 10 um, which halves their spread and takes the worst
+calibration error to 0.21 mV over those 10 samples. The unit line now carries four times the gate
+capacitance, and `dac_wake` reads 1.17 to 1.92 us at the five corners (`signoff sim`, schematic).
+The line diode went from w=16 to w=10, because the wider units need a larger gate voltage and the
+w=16 diode then drew 3.5 uA more; w=7 drew no more but settled in 2.3 us in the DAC's own test.
