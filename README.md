@@ -44,7 +44,7 @@ holds it until the next power-down.
 | `out` | 0.5 to 1.2 V | output current sink to the ADC |
 | `ref` | 0.3 V | input-node reference, from the system |
 | `pd` | digital | 1 powers down and resets the controller, asynchronous |
-| `gain1 gain0` | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8; synchronised, static in use |
+| `gain1 gain0` | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8; synchronised, a change taken after two equal reads |
 | `clk` | 2 MHz | controller clock |
 | `ready` | digital | calibrated and settled |
 | `vdd vss` | 1.62 to 1.98 V | supply |

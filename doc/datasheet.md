@@ -15,7 +15,7 @@ common gate of the input device and of a cascoded array of binary-weighted units
 | `out` | output | 0.5 to 1.2 V | output current sink to the ADC |
 | `ref` | input | 0.3 V | input-node reference, from the system |
 | `pd` | input | digital | 1 powers down and resets the controller, asynchronous |
-| `gain1 gain0` | input | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8, synchronised to `clk` |
+| `gain1 gain0` | input | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8, synchronised to `clk` and taken after two equal reads |
 | `clk` | input | 2 MHz | controller clock |
 | `ready` | output | digital | calibrated and settled |
 | `vdd vss` | supply | 1.62 to 1.98 V | supply |
@@ -27,7 +27,7 @@ common gate of the input device and of a cascoded array of binary-weighted units
 | Supply | 1.62 to 1.98 V |
 | Temperature | -40 to 125 C |
 | Input current | 1 uA to 80 uA divided by the gain |
-| Photodiode | 5 pF with a 1 MOhm shunt to 0.6 V |
+| Photodiode | 5 pF with a 1 MOhm shunt to 0.6 V (the specification's), or 5 pF with its junction and a shunt of gigaohms |
 | Load | 2 pF and 5 kOhm to 1.2 V |
 | Clock | 2 MHz |
 
@@ -36,8 +36,9 @@ common gate of the input device and of a cascoded array of binary-weighted units
 Hold `pd` high while the supply rises, then release it. The controller waits four clock cycles for
 the bias, the trim DAC and the hold loop, searches six bits in two cycles each with the rounding cell
 on, parks the amplifier for one cycle, closes the loop and raises `ready` eight cycles later. The
-trim holds until the next power-down. You may change the gain at any time; the segments follow two
-clock edges later. The output current is the input current times the gain while `ready` is high,
+trim holds until the next power-down. You may change the gain at any time; the segments follow four
+clock edges later, once both synchronised pins have read the same on two successive edges, so a
+change of both pins never passes through a third gain. The output current is the input current times the gain while `ready` is high,
 plus a small dark sink of about the gain times I_ped / 13 (1.4 uA at gain 8, tt), left on purpose
 by the pedestal's cancel so that the output never sources current. The gain rows take the gain as
 a slope, which removes it.

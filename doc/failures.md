@@ -376,6 +376,7 @@ error difference, twice the comparator row's limit, printed whenever it is used.
 **Mid-scale step in a mismatch sample.** With new mismatch draws, one sample at ff_hot stepped
 0.91 mV from code 31 to 32, where every unit changes summing node, and the search kept the code
 below with 0.63 mV of error against the 0.42 mV noiseless share. Fix: the units are 1 by 10 um
-instead of 0.5 by 5 um, and the line diode w=10 instead of 16 so the line keeps its current; the
-worst error over those 10 samples is 0.21 mV (`signoff sim`, `wake`, ff_hot). The DAC's wake is
+instead of 0.5 by 5 um; the worst error over those 10 samples is 0.21 mV (`signoff sim`, `wake`,
+ff_hot). A narrower line diode, tried to save the 3.5 uA that the larger units' gate voltage costs,
+took the reference loop's margin to 53.3 deg at ff_hot and was not kept. The DAC's wake is
 slower, which `doc/attempts/dac_wake.md` records.

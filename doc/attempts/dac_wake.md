@@ -44,6 +44,9 @@ A mismatch sample at ff_hot drawn after the pedestal and the large-error path ca
 step from 31 to 32 swaps all 63 units between the summing nodes, so its spread is that of the units.
 The units went from 0.5 by 5 um to 1 by 10 um, which halves their spread and takes the worst
 calibration error to 0.21 mV over those 10 samples. The unit line now carries four times the gate
-capacitance, and `dac_wake` reads 1.17 to 1.92 us at the five corners (`signoff sim`, schematic).
-The line diode went from w=16 to w=10, because the wider units need a larger gate voltage and the
-w=16 diode then drew 3.5 uA more; w=7 drew no more but settled in 2.3 us in the DAC's own test.
+capacitance.
+The wider units need a larger gate voltage, so the w=16 line diode now draws about 3.5 uA more.
+A w=10 diode drew only 1.3 uA more, but the reference loop's phase margin fell to 53.3 deg at
+ff_hot against 60 (`dac_loop_margin`, clean-clone `make test`), and w=7 settled in 2.3 us in the
+DAC's own test, so the diode stays at w=16 and `dac_wake` reads 1.14 to 2.70 us at the five
+corners (`signoff sim`, schematic).
