@@ -380,3 +380,12 @@ instead of 0.5 by 5 um; the worst error over those 10 samples is 0.21 mV (`signo
 ff_hot). A narrower line diode, tried to save the 3.5 uA that the larger units' gate voltage costs,
 took the reference loop's margin to 53.3 deg at ff_hot and was not kept. The DAC's wake is
 slower, which `doc/attempts/dac_wake.md` records.
+
+**Model deck's operating point at ss_cold (open).** With the 1 by 10 um units, the `model` bench's
+amplifier deck (`model/amplifier_gain.sp`) finds no Newton, gmin or source-stepping solution for one
+of its operating points at ss_cold and falls back to a transient one, which `benches/model.py`
+refuses, so `model_agreement` has no figure there (clean-clone `make test`). Every other bench
+converges at ss_cold. Line diodes of w=11, 12, 13 and 16, a 1.2 pF reference-loop capacitor with
+w=10, and solving the calibration mode first all fell back too (`signoff sim`, `model`, ss_cold);
+w=10 with the 0.6 pF capacitor converged in one clean-clone run but left the DAC's reference loop
+53 deg at ff_hot. The node is not found yet.
