@@ -202,8 +202,8 @@ The run above ends in SIGNOFF FAIL. The `model` bench's amplifier deck at ss_col
 Newton solution for its calibration-mode operating point and fell back to a transient one, which
 `benches/model.py` refuses, so `model_agreement` has no figure at ss_cold (0.043 to 0.069% at the
 other four corners). This appeared when the trim DAC's units grew to 1 by 10 um; with a w=10 line
-diode the deck converged but the DAC's reference loop kept only 53 deg, and w=11 to 13 fell back
-as well. It is the open fault of this version. No other bench's operating point falls back to a
+diode the deck converged once but the DAC's reference loop kept only 53 deg, and diodes of w=11
+to 18 with reference-loop capacitors of 0.4 to 1.2 pF fell back as well. It is the open fault of this version. No other bench's operating point falls back to a
 transient one (their logs searched); the causes found before are in `doc/attempts/operating_point.md`. The quiescent row reads the analog core, 159.2 uA at tt and
 gain 8, of which the pedestal, its cancel and its bias line take about 22 uA and the large-error
 path about 16 uA. The controller runs in d_cosim and draws nothing from `vdd` there; the `flow`

@@ -385,7 +385,8 @@ slower, which `doc/attempts/dac_wake.md` records.
 amplifier deck (`model/amplifier_gain.sp`) finds no Newton, gmin or source-stepping solution for one
 of its operating points at ss_cold and falls back to a transient one, which `benches/model.py`
 refuses, so `model_agreement` has no figure there (clean-clone `make test`). Every other bench
-converges at ss_cold. Line diodes of w=11, 12, 13 and 16, a 1.2 pF reference-loop capacitor with
-w=10, and solving the calibration mode first all fell back too (`signoff sim`, `model`, ss_cold);
+converges at ss_cold. Line diodes of w=11 to 16 and 18, reference-loop capacitors of 0.4 to 1.2 pF
+with several of those diodes, and solving the calibration mode first all fell back too
+(`signoff sim`, `model`, ss_cold);
 w=10 with the 0.6 pF capacitor converged in one clean-clone run but left the DAC's reference loop
 53 deg at ff_hot. The node is not found yet.
