@@ -389,4 +389,9 @@ converges at ss_cold. Line diodes of w=11 to 16 and 18, reference-loop capacitor
 with several of those diodes, and solving the calibration mode first all fell back too
 (`signoff sim`, `model`, ss_cold);
 w=10 with the 0.6 pF capacitor converged in one clean-clone run but left the DAC's reference loop
-53 deg at ff_hot. The node is not found yet.
+53 deg at ff_hot. Markers in the deck place both fallbacks in calibration mode, after the run-mode
+analyses: the operating point itself and the one of the 1 MHz AC analysis. The state that the
+transient fallback reaches has `in` at 1.79 V and the amplifier's output at 1.61 V, far from the
+balanced state (`in` at 0.300 V, `gate` at 0.664 V) that the same calibration-mode deck reaches by
+gmin stepping in a plain ngspice run. The node that loses Newton's convergence is not found yet;
+node 1, which runs open loop in calibration, is the first to look at.
