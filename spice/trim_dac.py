@@ -27,7 +27,7 @@ def inverter(name, out, inp):
             pfet(f"i{name}p", out, inp, "vdd", 0.84, 0.5)]
 
 
-UNIT = (1, 10)       # unit: moderate to strong inversion at about 73 nA, 10 um2 for the mid-scale step
+UNIT = (0.7, 7)       # unit: moderate to strong inversion at about 73 nA, 4.9 um2 for the mid-scale step
 DIVIDER = (1, 1)      # divider leg, wide enough to escape the narrow-width threshold rise
 DIVIDE = 32           # summing-node current over delivered current
 

@@ -88,114 +88,114 @@ XMcs ncb pdx vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 p
 XMcd vcas pdx vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * replica of eight units, cascoded like the summing nodes, on 510 kOhm
-XMrep1 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep2 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep3 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep4 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep5 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep6 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep7 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMrep8 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMrep1 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep2 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep3 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep4 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep5 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep6 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep7 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMrep8 rd line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMrepc1 force vcas rd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMrepc2 force vcas rd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * reference resistor, 510 kOhm in one bar
 XRforce force vss vss sky130_fd_pr__res_high_po w=0.35 l=505
 
 * unary cells of eight units; t5 owns four, t4 two, t3 one
-XMu1_1 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_2 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_3 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_4 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_5 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_6 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_7 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu1_8 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu1_1 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_2 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_3 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_4 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_5 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_6 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_7 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu1_8 c1 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs1p c1 t5b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs1n c1 t5x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu2_1 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_2 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_3 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_4 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_5 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_6 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_7 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu2_8 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu2_1 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_2 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_3 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_4 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_5 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_6 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_7 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu2_8 c2 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs2p c2 t5b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs2n c2 t5x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu3_1 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_2 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_3 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_4 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_5 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_6 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_7 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu3_8 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu3_1 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_2 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_3 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_4 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_5 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_6 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_7 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu3_8 c3 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs3p c3 t5b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs3n c3 t5x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu4_1 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_2 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_3 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_4 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_5 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_6 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_7 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu4_8 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu4_1 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_2 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_3 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_4 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_5 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_6 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_7 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu4_8 c4 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs4p c4 t5b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs4n c4 t5x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu5_1 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_2 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_3 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_4 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_5 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_6 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_7 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu5_8 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu5_1 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_2 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_3 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_4 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_5 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_6 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_7 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu5_8 c5 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs5p c5 t4b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs5n c5 t4x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu6_1 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_2 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_3 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_4 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_5 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_6 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_7 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu6_8 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu6_1 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_2 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_3 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_4 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_5 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_6 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_7 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu6_8 c6 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs6p c6 t4b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs6n c6 t4x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu7_1 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_2 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_3 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_4 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_5 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_6 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_7 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu7_8 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu7_1 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_2 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_3 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_4 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_5 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_6 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_7 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu7_8 c7 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs7p c7 t3b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs7n c7 t3x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * binary cells
-XMu8_1 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu8_2 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu8_3 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu8_4 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu8_1 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu8_2 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu8_3 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu8_4 c8 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs8p c8 t2b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs8n c8 t2x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu9_1 c9 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMu9_2 c9 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu9_1 c9 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMu9_2 c9 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs9p c9 t1b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs9n c9 t1x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XMu10_1 c10 line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMu10_1 c10 line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMs10p c10 t0b sump vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XMs10n c10 t0x sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * rounding cell of one unit: it feeds outn alone, so it lowers the difference by half a step
-XMur cr line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMur cr line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 XMsrp cr roundb sumn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 * dump to vss when off, long so it leaks little at 125 C
 XMsrd cr roundx vss vdd sky130_fd_pr__pfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * keepers: one unit on each summing node, so neither node empties at the end codes
-XMkp sump line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMkn sumn line vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=10 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMkp sump line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
+XMkn sumn line vdd vdd sky130_fd_pr__pfet_01v8 w=0.7 l=7 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * dividers: one leg of 32 delivers, the rest go to vss; the leg is also the output cascode
 XMop outp vcas sump vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

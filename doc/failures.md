@@ -375,23 +375,14 @@ error difference, twice the comparator row's limit, printed whenever it is used.
 
 **Mid-scale step in a mismatch sample.** With new mismatch draws, one sample at ff_hot stepped
 0.91 mV from code 31 to 32, where every unit changes summing node, and the search kept the code
-below with 0.63 mV of error against the 0.42 mV noiseless share. Fix: the units are 1 by 10 um
-instead of 0.5 by 5 um; the worst error over those 10 samples is 0.21 mV (`signoff sim`, `wake`,
-ff_hot). A narrower line diode, tried to save the 3.5 uA that the larger units' gate voltage costs,
-took the reference loop's margin to 53.3 deg at ff_hot and was not kept. The DAC's wake is
-slower, which `doc/attempts/dac_wake.md` records.
+below with 0.63 mV of error against the 0.42 mV noiseless share. Fix: the units are 0.7 by 7 um
+instead of 0.5 by 5 um, twice the area; the worst error is 0.24 mV over 10 samples at ff_hot and
+0.28 mV over 20 at tt (`signoff sim`, `wake`).
 
-**Model deck's operating point at ss_cold (open).** With the 1 by 10 um units, the `model` bench's
-amplifier deck (`model/amplifier_gain.sp`) finds no Newton, gmin or source-stepping solution for one
-of its operating points at ss_cold and falls back to a transient one, which `benches/model.py`
-refuses, so `model_agreement` has no figure there (clean-clone `make test`). Every other bench
-converges at ss_cold. Line diodes of w=11 to 16 and 18, reference-loop capacitors of 0.4 to 1.2 pF
-with several of those diodes, and solving the calibration mode first all fell back too
-(`signoff sim`, `model`, ss_cold);
-w=10 with the 0.6 pF capacitor converged in one clean-clone run but left the DAC's reference loop
-53 deg at ff_hot. Markers in the deck place both fallbacks in calibration mode, after the run-mode
-analyses: the operating point itself and the one of the 1 MHz AC analysis. The state that the
-transient fallback reaches has `in` at 1.79 V and the amplifier's output at 1.61 V, far from the
-balanced state (`in` at 0.300 V, `gate` at 0.664 V) that the same calibration-mode deck reaches by
-gmin stepping in a plain ngspice run. The node that loses Newton's convergence is not found yet;
-node 1, which runs open loop in calibration, is the first to look at.
+**Model deck's operating point at ss_cold.** Units of 1 by 10 um, tried first, made the `model`
+bench's amplifier deck fall back to a transient operating point in calibration mode at ss_cold,
+with `in` at 1.79 V, for every line diode from w=10 to 18 and every reference-loop capacitor from
+0.4 to 1.2 pF tried; `benches/model.py` refuses that, so `model_agreement` had no figure there in
+two clean-clone runs. With units of 0.7 by 7 um the deck converges at every corner (`signoff sim`,
+`model`). Why the larger units upset that operating point was not found; node 1, which runs open
+loop in calibration, is the first place to look.

@@ -42,11 +42,8 @@ A mismatch sample at ff_hot drawn after the pedestal and the large-error path ca
 0.91 mV from code 31 to 32 against about 0.5 mV elsewhere, and the search kept code 31 with a
 0.63 mV error (`cal_error_ff_hot_mismatch`, 0.42 mV, `signoff sim` with 10 samples at ff_hot). The
 step from 31 to 32 swaps all 63 units between the summing nodes, so its spread is that of the units.
-The units went from 0.5 by 5 um to 1 by 10 um, which halves their spread and takes the worst
-calibration error to 0.21 mV over those 10 samples. The unit line now carries four times the gate
-capacitance.
-The wider units need a larger gate voltage, so the w=16 line diode now draws about 3.5 uA more.
-A w=10 diode drew only 1.3 uA more, but the reference loop's phase margin fell to 53.3 deg at
-ff_hot against 60 (`dac_loop_margin`, clean-clone `make test`), and w=7 settled in 2.3 us in the
-DAC's own test, so the diode stays at w=16 and `dac_wake` reads 1.14 to 2.70 us at the five
-corners (`signoff sim`, schematic).
+Units of 1 by 10 um took that error to 0.21 mV but made the model deck's operating point fall back
+at ss_cold (`doc/failures.md`). The units are now 0.7 by 7 um, twice the old area: the worst
+calibration error is 0.24 mV over 10 samples at ff_hot and 0.28 mV over 20 at tt. The unit line
+carries twice the gate capacitance, and `dac_wake` reads 0.94 to 1.68 us at the five corners
+(`signoff sim`, schematic).
