@@ -436,3 +436,9 @@ before it was built. The cases below held. Rows 30 to 34 name work that is still
        cycles.
      - ``logic`` bench, a change of both pins skewed by a quarter period; fault
        ``ctrl_gain_unfiltered``
+   * - 42
+     - ``ready`` stays high through a gain change while the output settles; the pin tables called
+       it settled.
+     - low
+     - The README and the datasheet say that ``ready`` covers a wake only.
+     - no row; the specification sets none

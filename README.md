@@ -46,7 +46,7 @@ holds it until the next power-down.
 | `pd` | digital | 1 powers down and resets the controller, asynchronous |
 | `gain1 gain0` | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8; synchronised, a change taken after two equal reads |
 | `clk` | 2 MHz | controller clock |
-| `ready` | digital | calibrated and settled |
+| `ready` | digital | calibrated and settled after a wake; stays high through a gain change |
 | `vdd vss` | 1.62 to 1.98 V | supply |
 
 You must hold `pd` high until the supply is valid, then release it to start a calibration. The
@@ -296,10 +296,11 @@ It also solves the neighbouring codes, so the error splits into named parts.
 
 In the run above the search found the nearest code at every corner (`search_error_mv` 0), so the
 error is the rounding share plus the spread of the three levels, which stays within 0.04 mV. Across
-the 20 mismatch samples at tt the worst error is 0.36 mV. The largest part before this split was the amplifier's bias line:
-clamped to `vdd` in power-down and slewed back on 1 uA, it settled 3 us after `pd` fell and
-corrupted the first decisions, so the search kept a code two steps away at tt. It now takes 4 uA
-into four diode units, and the controller waits four cycles before the first decision.
+the 20 mismatch samples at tt the worst error is 0.26156 mV, at sample 14. The largest part before
+this split was the amplifier's bias line: clamped to `vdd` in power-down and slewed back on 1 uA, it
+settled 3 us after `pd` fell and corrupted the first decisions, so the search kept a code two steps
+away at tt. It now takes 4 uA into four diode units, and the controller waits four cycles before the
+first decision.
 
 ## Layout
 

@@ -17,7 +17,7 @@ common gate of the input device and of a cascoded array of binary-weighted units
 | `pd` | input | digital | 1 powers down and resets the controller, asynchronous |
 | `gain1 gain0` | input | digital | 00, 01, 10, 11 give gains 1, 2, 4, 8, synchronised to `clk` and taken after two equal reads |
 | `clk` | input | 2 MHz | controller clock |
-| `ready` | output | digital | calibrated and settled |
+| `ready` | output | digital | calibrated and settled after a wake; stays high through a gain change |
 | `vdd vss` | supply | 1.62 to 1.98 V | supply |
 
 ## Operating conditions
@@ -34,14 +34,16 @@ common gate of the input device and of a cascoded array of binary-weighted units
 ## Normal operation
 
 Hold `pd` high while the supply rises, then release it. The controller waits four clock cycles for
-the bias, the trim DAC and the hold loop, searches six bits in two cycles each with the rounding cell
-on, parks the amplifier for one cycle, closes the loop and raises `ready` eight cycles later. The
-trim holds until the next power-down. You may change the gain at any time; the segments follow four
-clock edges later, once both synchronised pins have read the same on two successive edges, so a
-change of both pins never passes through a third gain. The output current is the input current times the gain while `ready` is high,
-plus a small dark sink of about the gain times I_ped / 13 (1.4 uA at gain 8, tt), left on purpose
-by the pedestal's cancel so that the output never sources current. The gain rows take the gain as
-a slope, which removes it.
+the bias, the trim DAC and the hold loop, searches six bits in two cycles each with the rounding
+cell on, parks the amplifier for one cycle, closes the loop and raises `ready` eight cycles later.
+The trim holds until the next power-down. You may change the gain at any time; the segments follow
+four clock edges later, once both synchronised pins have read the same on two successive edges, so a
+change of both pins never passes through a third gain. `ready` stays high through a gain change. The
+output is not settled for some microseconds after the segments switch, and when the gain rises it
+can source current for a moment, so allow for this before you read it. The output current is the
+input current times the gain while `ready` is high, plus a small dark sink of about the gain times
+I_ped / 13 (1.4 uA at gain 8, tt), left on purpose by the pedestal's cancel so that the output never
+sources current. The gain rows take the gain as a slope, which removes it.
 
 Supply-ramp rule: `pd` must be high from the start of the supply ramp until the supply is valid.
 The controller has no power-on reset of its own. The `power_on` bench ramps the supply over 10 us
@@ -158,12 +160,12 @@ the ADC: over 20 mismatch samples at tt the dark output runs from 0.74 to 1.94 u
 input-referred current noise at 100 kHz, gain 8 and 1 uA is 2.52 pA/sqrt(Hz) at tt and at most
 2.76 pA/sqrt(Hz) over the five corners, an estimate from `.noise`.
 
-After you release `pd`, M1 stays diode-connected until the amplifier's bias has woken, then the
-hold amplifier takes over in one edge and `in` steps from VGS1 to `ref`. With 80 uA at gain 1 or
-1 uA at gain 8, `in` stays between 0.15 and 0.82 V over the first 15 us at every corner. In the
-dark the wake takes at most 13.5 us, and `ready` rises after the dark output has settled
-within gain x 10 nA. Read the output only while `ready` is high: during the wake it is not
-settled, and it can source current for a moment while the segments come on.
+After you release `pd`, M1 stays diode-connected until the amplifier's bias has woken, then the hold
+amplifier takes over in one edge and `in` steps from VGS1 to `ref`. With 80 uA at gain 1 or 1 uA at
+gain 8, `in` stays between 0.15 and 0.82 V over the first 15 us at every corner. In the dark the
+wake takes at most 13.5 us, and `ready` rises after the dark output has settled within gain x 10 nA.
+Read the output only while `ready` is high, and not just after a gain change: during the wake it is
+not settled, and it can source current for a moment while the segments come on.
 
 On large light steps a large-error path keeps `in` between 0.11 and 0.74 V at the five corners,
 where the bound is 0.1 to 0.55 V, and the output settles within 1% in at most 2.2 us. The output
