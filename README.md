@@ -204,7 +204,10 @@ operating point in calibration mode at ss_cold, which `benches/model.py` refuses
 units of 1 by 10 um caused it. The units are now 0.7 by 7 um, and with them `signoff sim` shows
 `model_agreement` met at the five corners, the calibration rows over 10 samples at ff_hot and 20 at
 tt, `dac_loop_margin`, `trim_range`, `comparator_flip` and `quiescent` (157.7 uA); the rest of this
-table is from the 1 by 10 um units, and no full clean-clone run of the 0.7 by 7 um units was made.
+table is from the 1 by 10 um units. A clean-clone run of the 0.7 by 7 um units, at commit
+'Documents: ready through a gain change; the mismatch calibration figure', ended in SIGNOFF OPEN
+for `vga` (50 of 61 items, every miss on the pending list) and SIGNOFF PASS for `mirror`; the
+tables and figures here are not yet taken from it.
 No other bench's operating point falls back to a
 transient one (their logs searched); the causes found before are in `doc/attempts/operating_point.md`. The quiescent row reads the analog core, 159.2 uA at tt and
 gain 8 in that run (157.7 uA with the 0.7 by 7 um units), of which the pedestal, its cancel and its bias line take about 22 uA and the large-error
@@ -347,7 +350,8 @@ on the pending list.
 | `make model-records` | the model's long records: trim transfer, gain over four decades, wake-up over 20 offsets (`doc/model.md`) |
 | `make curves` | the datasheet's curves from the last sign-off run into `doc/curves/` |
 
-The test command of the project is `make test`; CI runs it through `.ci/run`.
+The test command of the project is `make test`; CI runs it through `.ci/run`. The clean-clone run
+named above took 56 minutes on 8 cores, most of it the `vga` spec rows (2657 s) and faults (601 s).
 
 ## Files
 

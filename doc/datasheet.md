@@ -40,8 +40,8 @@ The trim holds until the next power-down. You may change the gain at any time; t
 four clock edges later, once both synchronised pins have read the same on two successive edges, so a
 change of both pins never passes through a third gain. `ready` stays high through a gain change. The
 output is not settled for some microseconds after the segments switch, and when the gain rises it
-can source current for a moment, so allow for this before you read it. The output current is the
-input current times the gain while `ready` is high, plus a small dark sink of about the gain times
+can source current for a moment, so allow for this before you read it. Once settled, the output
+current is the input current times the gain, plus a small dark sink of about the gain times
 I_ped / 13 (1.4 uA at gain 8, tt), left on purpose by the pedestal's cancel so that the output never
 sources current. The gain rows take the gain as a slope, which removes it.
 
